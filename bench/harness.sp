@@ -13,7 +13,7 @@ IREF vref iref 100u
 
 * CONTROLS
 * The loop filter's 2 kohm output resistance is bench-side, so it is an ideal resistor.
-VTUNE vtsrc 0 {vt}
+VTUNE vtsrc 0 dc {vt} ac 1
 RLOOP vtsrc vtune 2k
 xenable en enb vlogic 0 sg13g2_inv_1
 VRNGB rngb 0 {(1-wide)*vdd}

@@ -7,6 +7,7 @@ VENB enb 0 pulse({vdd} 0 1n 50p 50p 26n 30n)
 
 * Seeded tank noise: transient devices are silent, so a Gaussian current across the open end
 * stands in for the tank's own noise. Its 5 ps samples give a one-sided density of 2 sigma^2 ts.
+* A 2 ps step gives 20 points a period, enough for the envelope and the settled frequency.
 .param sigma=4u
 INOISE xdut.p0 xdut.n0 dc 0 trrandom(2 5p 0 {sigma} 0)
 
@@ -14,7 +15,7 @@ INOISE xdut.p0 xdut.n0 dc 0 trrandom(2 5p 0 {sigma} 0)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 1p 91n 0 1p
+tran 2p 91n 0 2p
 wrdata startup.txt v(lop) v(lon) v(en)
 .endc
 .end

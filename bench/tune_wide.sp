@@ -12,7 +12,7 @@ foreach point 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1
   alterparam vt=$point
   reset
   tran 0.5p 3n 0 0.5p
-  wrdata tune_$point v(lop) v(lon)
+  wrdata tune_$point v(lop) v(lon) v(xdut.p0) v(xdut.n0) v(xdut.xcore.cs_3_) v(xdut.xcore.ga2) v(xdut.xcore.gb2) v(xdut.vc)
 end
 .endc
 .end

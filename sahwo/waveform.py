@@ -9,7 +9,7 @@ class WaveformError(ValueError):
     pass
 
 
-def load(path, min_rows=MIN_ROWS):
+def load(path, min_rows=MIN_ROWS, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: waveform file not found")
@@ -25,8 +25,8 @@ def load(path, min_rows=MIN_ROWS):
     lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     header_number, header = lines[0]
     names = [name.lower() for name in header.split()]
-    if names[0] != "time":
-        raise WaveformError(f"{path}:{header_number}: header must start with 'time', found '{names[0]}'")
+    if names[0] != scale:
+        raise WaveformError(f"{path}:{header_number}: header must start with '{scale}', found '{names[0]}'")
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise WaveformError(f"{path}:{header_number}: repeated vector names {repeated}")
@@ -53,8 +53,8 @@ def load(path, min_rows=MIN_ROWS):
     steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         bad = int(np.argmax(steps <= 0)) + 1
-        raise WaveformError(f"{path}:{rows[bad][0]}: time {data[bad, 0]:.9g} s does not increase "
-                            f"(previous {data[bad - 1, 0]:.9g} s)")
+        raise WaveformError(f"{path}:{rows[bad][0]}: {scale} {data[bad, 0]:.9g} does not increase "
+                            f"(previous {data[bad - 1, 0]:.9g})")
     return {name: data[:, column].copy() for column, name in enumerate(names)}
 
 

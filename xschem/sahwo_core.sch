@@ -27,7 +27,7 @@ C {lab_pin.sym} -180 -830 0 1 {name=l1 sig_type=std_logic lab=P[0],P[3],P[6],P[9
 C {lab_pin.sym} -220 -800 0 0 {name=l2 sig_type=std_logic lab=N[0],N[3],N[6],N[9]}
 C {lab_pin.sym} -180 -770 0 1 {name=l3 sig_type=std_logic lab=CS[3:0]}
 C {lab_pin.sym} -180 -800 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {gm about 10 mS at 0.85 mA, LCF near 3 at slow hot} -260 -755 0 0 0.2 0.2 {}
+T {gm near 10 mS at 0.85 mA a side} -260 -755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -800 0 0 {name=MB[3:0] l=0.13u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -830 0 1 {name=l5 sig_type=std_logic lab=N[0],N[3],N[6],N[9]}
 C {lab_pin.sym} 80 -800 0 0 {name=l6 sig_type=std_logic lab=P[0],P[3],P[6],P[9]}

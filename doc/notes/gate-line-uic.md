@@ -1,0 +1,10 @@
+# No oscillation in a 3 ns point started with uic
+
+## What happened
+The first frequency point was started with `uic` and an initial condition on the open end. The line rang down and the supply current stayed near 0.1 mA.
+
+## Cause
+With `uic` every node without an initial condition starts at 0 V, the tail gate line among them. The 100 uA reference charges its 2 pF decoupling in about 9 ns, so the tails were off for the whole point. This is the same charging delay as review finding 7, seen from the bench side.
+
+## Fix
+Benches give the initial condition without `uic`, so the operating point is solved with the open end held and the gate line already biased. Only the start-up bench starts from the operating point with EN low.
