@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -11,8 +12,10 @@ BOLTZMANN = 1.380649e-23
 OFFSET = 1e6                  # Hz
 SETTLE = 1e-9
 GROUP_SIDES = 20              # ten groups, two bias resistors each
-ACTIVE = ("xma", "xmb", "xms", "xmt")   # pairs, EN switches, tails
-PASSIVE = ("xline", "xrb")              # line loss and varactor bias resistors
+ACTIVE = (".xcore.xma_", ".xcore.xmb_", ".xcore.xms_", ".xcore.xmt_")   # pairs, EN switches, tails
+PASSIVE = (".xline.", ".xcore.xrb")                                    # line loss, varactor bias
+# Device totals only: MOS and rppd instances end in their model name, line resistors in rNAMEk.
+TOTAL = re.compile(r"^onoise_(?:n\..*\.n(?:sg13_lv_[np]mos|r1)|r\..*\.r[a-z]+\d+)$")
 
 folder = os.environ.get("SIGNOFF_DIR", ".")
 kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
@@ -53,9 +56,16 @@ if above[0] == 0 or above[-1] == density.size - 1:
 quality = frequencies[peak] / (frequencies[above[-1]] - frequencies[above[0]])
 
 # NOISE FACTOR FROM EACH DEVICE'S SHARE AT THE OPERATING POINT
-devices = load(os.path.join(folder, "devices"), min_rows=1, scale="frequency")
-shares = {name: value[0] ** 2 for name, value in devices.items()
-          if name.startswith("onoise_") and not name.endswith(("_spectrum", "_thermal", "_1overf", "_flicker"))}
+shares = {}
+with open(os.path.join(folder, "devices")) as handle:
+    for number, line in enumerate(handle, start=1):
+        if not line.strip():
+            continue
+        name, separator, value = line.rpartition(" = ")
+        if not separator:
+            raise WaveformError(f"devices:{number}: unparsed line '{line.strip()}'")
+        if TOTAL.match(name.strip()):
+            shares[name.strip()] = float(value) ** 2
 active = sum(value for name, value in shares.items() if any(key in name for key in ACTIVE))
 passive = sum(value for name, value in shares.items() if any(key in name for key in PASSIVE))
 if active <= 0 or passive <= 0:

@@ -38,7 +38,7 @@ wrdata passive onoise_spectrum
 alterparam enoff=0
 reset
 noise v(xdut.p0,xdut.n0) VTUNE lin 1 24e9 24e9 1
-wrdata devices all
+print all > devices
 
 * VARACTOR BIAS RESISTOR AT 1 MHZ, ONE COARSE GATE AGAINST ITS BUS
 reset

@@ -6,10 +6,14 @@ Sahwo start-up, three EN edges from the noise floor
 VENB enb 0 pulse({vdd} 0 1n 50p 50p 26n 30n)
 
 * Seeded tank noise: transient devices are silent, so a Gaussian current across the open end
-* stands in for the tank's own noise. Its 5 ps samples give a one-sided density of 2 sigma^2 ts.
+* stands in for the tank's own noise. Its samples every ts give a one-sided density of 2 sigma^2 ts,
+* shaped by the interpolation to about 0.7 of that at 24 GHz with ts = 10 ps. Every sample is a
+* breakpoint, so a shorter ts slows the run.
 * A 2 ps step gives 20 points a period, enough for the envelope and the settled frequency.
-.param sigma=4u
-INOISE xdut.p0 xdut.n0 dc 0 trrandom(2 5p 0 {sigma} 0)
+* Sized from the pnoise bench at tt (noise factor 3.5, passive tank 643 ohm):
+* F 4kT / R = 9.1e-23 A^2/Hz, so sigma = sqrt(9.1e-23 / (2 x 10 ps)) = 2.1 uA.
+.param sigma=2.1u
+INOISE xdut.p0 xdut.n0 dc 0 trrandom(2 10p 0 {sigma} 0)
 
 .control
 set wr_singlescale
