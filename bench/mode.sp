@@ -26,6 +26,9 @@ VENB enb 0 0
 + v(xdut.xline.p18)={vdd+0.227} v(xdut.xline.n18)={vdd-0.227}
 + v(xdut.xline.p19)={vdd+0.117} v(xdut.xline.n19)={vdd-0.117}
 
+* Telling 24 GHz from the third mode needs no 1 MHz accuracy, so a looser reltol halves the steps.
+.options reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames

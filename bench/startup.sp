@@ -15,6 +15,9 @@ VENB enb 0 pulse({vdd} 0 1n 50p 50p 26n 30n)
 .param sigma=2.1u
 INOISE xdut.p0 xdut.n0 dc 0 trrandom(2 10p 0 {sigma} 0)
 
+* Start-up needs the envelope, not 1 MHz of frequency, so a looser reltol halves the steps.
+.options reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
