@@ -84,7 +84,8 @@ def run(kind, corner, workdir):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed for {kind} at {corner}:\n{result.stdout[-2000:]}")
+        reason = [line for line in (result.stdout + result.stderr).splitlines() if "too small" in line]
+        return kind, corner, reason[0].strip() if reason else f"ngspice exit {result.returncode}"
     rows = []
     for level in BUS:
         value = admittance(os.path.join(folder, f"bus_{level:.1f}"))
@@ -100,6 +101,9 @@ def main():
         results = list(pool.map(lambda job: run(*job, workdir),
                                 [(kind, corner) for kind in GROUPS for corner in CORNERS]))
 
+    failed = [(kind, corner, rows) for kind, corner, rows in results if isinstance(rows, str)]
+    results = [result for result in results if not isinstance(result[2], str)]
+
     # TABLE
     lines = ["| bus V | " + " | ".join(f"{kind} {corner} fF (Q)" for kind, corner, _ in results) + " |",
              "|---" * (len(results) + 1) + "|"]
@@ -113,6 +117,8 @@ def main():
         lines.append(f"- {kind} at {corner}: {high:.2f} fF to {low:.2f} fF over 0.1 to 1.1 V, "
                      f"switched {100 * (high - low) / high:.1f}% of its own capacitance, "
                      f"lowest Q {min(row[2] for row in inside):.0f}")
+    for kind, corner, reason in failed:
+        lines.append(f"- {kind} at {corner}: the transient failed ({reason})")
     text = "\n".join(lines) + "\n"
     print(text)
     with open(args.out + ".md", "w") as handle:
@@ -133,6 +139,8 @@ def main():
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(args.out + ".png")
+    if failed:
+        sys.exit(f"{len(failed)} of {len(failed) + len(results)} characterisation runs failed; see {args.out}.md")
 
 
 if __name__ == "__main__":

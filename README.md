@@ -12,9 +12,30 @@ Sahwo is a 24 GHz distributed standing-wave VCO hard macro on IHP SG13G2, the ch
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas from the kit's device subcircuits and estimated wire loads. The run that made each figure is named beside it.
+Every figure below comes from the schematic (no block is drawn yet), with junction areas from the kit's device subcircuits and estimated wire loads.
 
-RESULTS_TABLE
+All figures are from the sign-off run on the schematic at commit c94b601 (runs/signoff-schematic-c94b601.md), worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C), unless a corner is named.
+
+| Figure | Specification | Result (schematic) | Status |
+|---|---|---|---|
+| Frequency at VTUNE 0.6 V, wide range, tt | 23.75 to 24.35 GHz | 24.10 GHz | met |
+| Same, every corner | 22.5 to 25.5 GHz | 23.49 to 24.78 GHz | met |
+| Wide range | contains 23.75 to 24.35 GHz, span 1.6 GHz | 22.40 to 24.81 GHz at fast, 23.30 to 25.72 GHz at slow, span 2.41 GHz or more | met |
+| Wide linearity, nine points 0.2 to 1.0 V | 3% of span | 2.53% at tt, 6.57% at slow | missed at slow and fast |
+| Wide gain ratio | 2.5 (stretch 1.8) | 1.47 at tt, 2.12 at slow | met (stretch missed) |
+| Fine span, band code 16 | 300 MHz | 326 to 353 MHz | met |
+| Fine largest gain | 450 MHz/V | 434 at tt, 473 at slow | missed at slow |
+| Fine linearity | 3% of span | 2.39% at tt, 8.32% at slow | missed at slow and fast |
+| Fine gain ratio | 2.5 (stretch 1.8) | 1.49 at tt, 2.67 at slow | missed at slow |
+| Start-up, EN to 90%, 1.08 V, -40 and 85 C | 20 ns, 3 of 3 edges | 2.25 ns worst, 3 of 3 edges | met |
+| Mode after a third-mode start | 20 to 30 GHz | 23.30 to 24.63 GHz | met |
+| Swing into the load, -40 and 85 C | 400 mVpp differential | 959 mVpp worst | met |
+| Power, 1.2 V, 27 C, tt | 24 mW | 14.6 mW | met |
+| Mismatch, 6 fixed seeds at tt | start-up 20 ns, linearity 3%, gain ratio 2.5 | 1.47 ns, 2.58% wide, 2.52% fine, ratios 1.48 and 1.50 | met |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | -92 dBc/Hz | -94.4 to -88.7 dBc/Hz | stretch missed at slow and fast |
+| Model agreement, band calibration, logic and flow rows | | | not built |
+
+The phase-noise figure is an estimate, not a periodic noise analysis: the device noise factor comes from `.noise` at the operating point, the tank's Q and resistance from the passive tank's noise peak, and the bias-resistor and ladder terms from `.noise` at 1 MHz times the measured tuning gains. The pnoise bench prints each term.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -29,7 +50,7 @@ make steady    # netlists, then the steady bench at typical: frequency, swing, p
 make tests     # pytest, the pending list, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages and runs `make tests`. CI_TIME
+`.ci/run` installs the Python packages and runs `make tests`. The sign-off run alone took 29 minutes of wall time and 207 CPU-minutes on this machine's 8 cores at commit c94b601.
 
 Longer jobs are make targets whose records go to `runs/`: `make varactor` characterises both varactor types against the tuning bus at all three corners.
 

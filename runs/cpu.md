@@ -1,0 +1,15 @@
+# CPU time of one frequency point and one start-up run
+
+Measured on this project's 8-core machine, one ngspice process with `set num_threads=1`, schematic netlists with the kit's models, on 2026-12-22.
+
+| Run | Simulated | Time points | CPU | Architecture budget |
+|---|---|---|---|---|
+| One frequency point (steady deck at slow, reltol 1e-4, 0.5 ps maximum step) | 3 ns | about 7,200 | 37 s | 15 s |
+| One start-up run (startup deck at tt, 1.08 V, reltol 1e-3, 2 ps maximum step) | 91 ns | about 76,000 (from a 6 ns slice) | 354 s (two runs, 709 s) | 450 s |
+
+The frequency point is more than twice its budget. Its steps are set by the truncation error at reltol 1e-4, not by the 0.5 ps limit, and about 370 device instances are evaluated at each step, of which the band tree, the ladder and the control inverters do nothing during a point. What was cut first, as planned:
+- benches save only the nodes that a figure needs;
+- the start-up and mode benches use reltol 1e-3, which halved their steps (a 6 ns start-up slice took 8,741 points and 39 s at 1e-4, and 5,031 points and 18 s at 1e-3);
+- the start-up noise source samples every 10 ps, because each sample is a breakpoint.
+
+No bench was shortened below the length its rows need. With 11 points a tuning run, a full sign-off run comes to about 220 CPU-minutes against the plan's 190 (tuning 122, start-up 71, steady 6, mode 9, pnoise 9, the fault 1). The wall time of CI is recorded in the README.
