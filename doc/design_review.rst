@@ -21,13 +21,13 @@ First review
      - serious
      - Inversion-mode lv nMOS groups carry the steps. The kit's svaricap could not be kept (see the note on svaricaps at 85 C), so every group is lv.
      - ``make varactor`` (runs/varactor.md), ``tune_wide.span_ghz`` at every corner
-     - closed at tt, corners in the sign-off run
+     - met: span 2.41 GHz or more at every corner; switched capacitance 18.6% at tt, below the plan's 22% (doc/notes/varactor-characterisation.md)
    * - 2
      - A fixed fine share cannot meet the fine span and the 450 MHz/V gain limit together.
      - serious
      - Fine groups sized apart from the coarse ones and aimed at 315 to 370 MHz/V average.
      - ``tune_fine`` at every corner
-     - open until every corner passes
+     - open: fine span met (326 MHz or more), largest fine gain 473 MHz/V at slow
    * - 3
      - A band step wider than the window the fine range must hit.
      - serious
@@ -69,7 +69,7 @@ First review
      - serious
      - CPU of one point and one start-up run recorded before the bench lengths were fixed.
      - runs/cpu.md; CI time in the README
-     - see runs/cpu.md
+     - open: one point takes 37 CPU-s against 15 s, and a full run 207 CPU-minutes against 190
    * - 10
      - Varactor bias resistors trade line loading against FM noise.
      - serious
@@ -101,7 +101,7 @@ Second review
      - serious
      - Every group is two lv devices in series with their sources and drains on the tuning bus, so each sees one side's swing. The wide tuning bench prints the peak varactor and pair voltages at its 0.1 V point.
      - ``tune_wide.varactor_vgs_peak_v``, ``pair_vds_peak_v`` at the fast corner
-     - open: the peaks are printed but no row holds them to the kit's rating yet
+     - open: at VTUNE 0.1 V the gate-to-bus peak is 2.06 V at tt and 2.18 V at fast, and the pair drain-source peak 1.63 V and 1.67 V (runs/stress-c94b601.md), above the 1.2 V lv rating; listed in signoff/pending
    * - 2
      - Calibration started in the wide range or with EN low reports done at code 31.
      - serious

@@ -39,7 +39,7 @@ C {lab_pin.sym} 420 -830 0 1 {name=l9 sig_type=std_logic lab=CS[3:0]}
 C {lab_pin.sym} 380 -800 0 0 {name=l10 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 420 -770 0 1 {name=l11 sig_type=std_logic lab=TD[3:0]}
 C {lab_pin.sym} 420 -800 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {EN switch, about 40 mV at 1.7 mA} 340 -755 0 0 0.2 0.2 {}
+T {EN switch, wide for a small drop at 1.7 mA} 340 -755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -800 0 0 {name=MT[3:0] l=0.5u w=34u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -830 0 1 {name=l13 sig_type=std_logic lab=TD[3:0]}
 C {lab_pin.sym} 680 -800 0 0 {name=l14 sig_type=std_logic lab=VBN}

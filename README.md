@@ -50,7 +50,7 @@ make steady    # netlists, then the steady bench at typical: frequency, swing, p
 make tests     # pytest, the pending list, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages and runs `make tests`. The sign-off run alone took 29 minutes of wall time and 207 CPU-minutes on this machine's 8 cores at commit c94b601.
+`.ci/run` installs the Python packages and runs `make tests`. The whole of `.ci/run` in a fresh clone with an empty HOME took 27 min 49 s of wall time and 199 CPU-minutes on this machine's 8 cores at commit 5023672, ending in SIGNOFF OPEN with every open item on the pending list.
 
 Longer jobs are make targets whose records go to `runs/`: `make varactor` characterises both varactor types against the tuning bus at all three corners.
 

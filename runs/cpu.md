@@ -12,4 +12,4 @@ The frequency point is more than twice its budget. Its steps are set by the trun
 - the start-up and mode benches use reltol 1e-3, which halved their steps (a 6 ns start-up slice took 8,741 points and 39 s at 1e-4, and 5,031 points and 18 s at 1e-3);
 - the start-up noise source samples every 10 ps, because each sample is a breakpoint.
 
-No bench was shortened below the length its rows need. With 11 points a tuning run, a full sign-off run comes to about 220 CPU-minutes against the plan's 190 (tuning 122, start-up 71, steady 6, mode 9, pnoise 9, the fault 1). The wall time of CI is recorded in the README.
+No bench was shortened below the length its rows need. With 11 points a tuning run, a full sign-off run took 207 CPU-minutes at commit c94b601 and the whole of .ci/run 199 CPU-minutes at commit 5023672, against the plan's 190. The wall time of CI is recorded in the README.
