@@ -8,3 +8,5 @@ With one input current, every gate in the reference sits at or below the pin, an
 
 ## Fix
 A 3.6 kohm rppd between the pin and the reference drain drops 0.36 V, so the reference device sits at 0.35 V of drain voltage like the tails. The tail current then spreads by 0.2% over the three corners. The block is still a mirror fed from outside, so it needs no start-up circuit.
+
+The figures in this note come from hand runs of scratch decks made while the blocks were sized; those decks were not kept.

@@ -5,3 +5,5 @@ The LO load was first biased for a follower output near VDD less 0.55 V. The rea
 
 ## Fix
 The bench load takes the LO through cap_cmim couplers with its own gate bias, as the chip's mixer and divider would. The buffer sinks run at 1.6 to 2.5 mA instead of 2.5 mA, because their drains sit below saturation at the slow corner. The swing into the load is still about 1 Vpp.
+
+The figures in this note come from hand runs of scratch decks made while the blocks were sized; those decks were not kept.

@@ -8,3 +8,5 @@ With `uic` every node without an initial condition starts at 0 V, the tail gate 
 
 ## Fix
 Benches give the initial condition without `uic`, so the operating point is solved with the open end held and the gate line already biased. Only the start-up bench starts from the operating point with EN low.
+
+The figures in this note come from hand runs of scratch decks made while the blocks were sized; those decks were not kept.

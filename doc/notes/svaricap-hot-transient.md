@@ -8,3 +8,5 @@ The kit's svaricap subcircuit carries a well-to-substrate diode (`dsubw`) with a
 
 ## Fix
 Every varactor group is now an inversion-mode lv nMOS pair, two devices with their gates on the couplers and their sources and drains on the tuning bus. The upper steps that the svaricaps were meant to give come from lv groups biased at the ladder top (VDD), whose steps the RF swing spreads up to about 1 V. The varactor characterisation (`make varactor`) still measures both types, at 0.1 to 1.1 V.
+
+The figures in this note come from hand runs of scratch decks made while the blocks were sized; those decks were not kept.

@@ -8,3 +8,5 @@ The kit's `.spiceinit` leaves ngspice's device threads at their default, so each
 
 ## Fix
 Every deck run outside signoff adds `set num_threads=1`, as signoff's own start-up file does.
+
+The figures in this note come from hand runs of scratch decks made while the blocks were sized; those decks were not kept.

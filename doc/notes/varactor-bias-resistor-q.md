@@ -8,3 +8,5 @@ The gate node of a group is about 440 ohm of reactance at 24 GHz, so a 5 kohm re
 
 ## Fix
 The bias resistors are 80 um long (about 41 kohm), which gives a group Q of 25 to 31. Their line loading stays inside the 0.8 mS budget.
+
+The figures in this note come from hand runs of scratch decks made while the blocks were sized; those decks were not kept.
