@@ -32,7 +32,7 @@ All figures are from the sign-off run on the schematic at commit c94b601 (runs/s
 | Swing into the load, -40 and 85 C | 400 mVpp differential | 959 mVpp worst | met |
 | Power, 1.2 V, 27 C, tt | 24 mW | 14.6 mW | met |
 | Mismatch, 6 fixed seeds at tt | start-up 20 ns, linearity 3%, gain ratio 2.5 | 1.47 ns, 2.58% wide, 2.52% fine, ratios 1.48 and 1.50 | met |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | -92 dBc/Hz | -94.4 to -88.7 dBc/Hz | stretch missed at slow and fast |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | -92 dBc/Hz | -91.5 at tt, -88.7 at slow, -94.4 at fast (dBc/Hz) | stretch missed at tt and slow |
 | Model agreement, band calibration, logic and flow rows | | | not built |
 
 The phase-noise figure is an estimate, not a periodic noise analysis: the device noise factor comes from `.noise` at the operating point, the tank's Q and resistance from the passive tank's noise peak, and the bias-resistor and ladder terms from `.noise` at 1 MHz times the measured tuning gains. The pnoise bench prints each term.
