@@ -1,19 +1,14 @@
 import math
 import os
 import re
-import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from sahwo import WaveformError, differential, emit, frequency, load, swing_pp
+from sahwo import NetlistError, WaveformError, check_stop, differential, emit, frequency, load, read_subckt, swing_pp
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6                  # Hz
 SETTLE = 1e-9
-GROUP_SIDES = 20              # ten groups, two bias resistors each
-ACTIVE = (".xcore.xma_", ".xcore.xmb_", ".xcore.xms_", ".xcore.xmt_")   # pairs, EN switches, tails
-PASSIVE = (".xline.", ".xcore.xrb")                                    # line loss, varactor bias
 # Device totals only: MOS and rppd instances end in their model name, line resistors in rNAMEk.
 TOTAL = re.compile(r"^onoise_(?:n\..*\.n(?:sg13_lv_[np]mos|r1)|r\..*\.r[a-z]+\d+)$")
 
@@ -21,9 +16,42 @@ folder = os.environ.get("SIGNOFF_DIR", ".")
 kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
 
 
+def core_devices():
+    """Pair, EN switch and tail instances, bias resistors and their count, of the core as simulated (drawn or not).
+
+    The extracted core renumbers its devices, so they are told apart by their terminals.
+    """
+    path = os.path.join(folder, "cells.spice")
+    try:
+        _, body = read_subckt(path, "sahwo_core")
+    except NetlistError as error:
+        raise WaveformError(f"{error}: the simulated cells are needed to tell the core's devices apart") from None
+    lines = [line.split() for line in body]
+    active, passive = [], []
+    for words in lines:
+        name = words[0].lower()
+        nets = [word.lower() for word in words[1:5]]
+        if "sg13_lv_nmos" in words[1:7]:
+            drain, gate, source = nets[:3]
+            line_drain = drain.startswith(("p_", "n_"))
+            if (line_drain and gate.startswith(("p_", "n_"))) or gate in ("eni", "vbn"):
+                active.append(name)
+        elif "rppd" in words[1:5]:
+            passive.append(name)
+    if not active or not passive:
+        raise WaveformError(f"{path}: no pair or bias-resistor devices found in sahwo_core")
+    return (tuple(f".xcore.{name}." for name in active), (".xline.",) + tuple(f".xcore.{name}." for name in passive),
+            len(passive))
+
+
+# One bias resistor for each side of each varactor group
+ACTIVE, PASSIVE, GROUP_SIDES = core_devices()
+
+
 def point(name):
     wave = load(os.path.join(folder, name))
     time = wave["time"]
+    check_stop(time, folder)
     return wave, frequency(time, differential(wave, "v(lop)", "v(lon)"), SETTLE, time[-1])
 
 
@@ -77,8 +105,12 @@ signal_power = tank_peak ** 2 / (2 * tank_resistance)
 device_term = (2 * noise_factor * BOLTZMANN * kelvin / signal_power) * (carrier / (2 * quality * OFFSET)) ** 2
 _, gate = spectrum("gate")
 bias_term = gain_wide ** 2 * gate[0] / GROUP_SIDES / (2 * OFFSET ** 2)
-_, ladder = spectrum("ladder")
-ladder_term = gain_coarse ** 2 * ladder[0] / (2 * OFFSET ** 2)
+_, coarse = spectrum("coarse")
+coarse_term = gain_coarse ** 2 * coarse[0] / (2 * OFFSET ** 2)
+
+# Each follower level only biases some of the groups, so its noise times the whole wide gain is a bound.
+offsets = [spectrum(name)[1][0] for name in ("offset_b", "offset_m")]
+ladder_term = sum(gain_wide ** 2 * density / (2 * OFFSET ** 2) for density in offsets)
 
 
 def dbc(value):
@@ -86,10 +118,11 @@ def dbc(value):
 
 
 emit({
-    "pn_1mhz_dbc": dbc(device_term + bias_term + ladder_term),
+    "pn_1mhz_dbc": dbc(device_term + bias_term + ladder_term + coarse_term),
     "pn_device_dbc": dbc(device_term),
     "pn_bias_dbc": dbc(bias_term),
     "pn_ladder_dbc": dbc(ladder_term),
+    "pn_coarse_dbc": dbc(coarse_term),
     "noise_factor": noise_factor,
     "tank_q": quality,
     "tank_kohm": tank_resistance / 1e3,

@@ -1,26 +1,27 @@
 Sahwo phase noise at 1 MHz, Leeson estimate from .noise and the line's Q
-.param vt=0.6 wide=1 code=16 enoff=0
+.param vt=0.6 wide=1 code=16 enoff=0 kick=8m
 .include harness.sp
 VENB enb 0 {enoff*vdd}
-.ic v(xdut.p0)={vdd+0.5} v(xdut.n0)={vdd-0.5}
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+set tstop = 3e-9
+echo $tstop > stop
 
 * TUNING GAINS AND AMPLITUDE, WIDE THEN FINE RANGE
 foreach point 0.55 0.65
   alterparam vt=$point
   reset
-  tran 0.5p 3n 0 0.5p
+  tran 0.5p $tstop 0 0.5p
   wrdata wide_$point v(lop) v(lon) v(xdut.p0) v(xdut.n0)
 end
 alterparam wide=0
 foreach point 0.55 0.65
   alterparam vt=$point
   reset
-  tran 0.5p 3n 0 0.5p
+  tran 0.5p $tstop 0 0.5p
   wrdata fine_$point v(lop) v(lon)
 end
 
@@ -45,10 +46,18 @@ reset
 noise v(xdut.xcore.ga1,xdut.vc) VTUNE lin 1 1e6 1e6
 wrdata gate onoise_spectrum
 
-* LADDER AT 1 MHZ, FINE RANGE: COARSE BUS ON ITS BAND TAP
+* COARSE BUS AT 1 MHZ, FINE RANGE: BAND TAP THROUGH THE TREE AND THE FILTER
 alterparam wide=0
 reset
 noise v(xdut.vc) VTUNE lin 1 1e6 1e6
-wrdata ladder onoise_spectrum
+wrdata coarse onoise_spectrum
+
+* VARACTOR OFFSETS AT 1 MHZ, FINE RANGE: THE FOLLOWER LEVEL AND ITS HALF
+reset
+noise v(xdut.vob) VTUNE lin 1 1e6 1e6
+wrdata offset_b onoise_spectrum
+reset
+noise v(xdut.vom) VTUNE lin 1 1e6 1e6
+wrdata offset_m onoise_spectrum
 .endc
 .end

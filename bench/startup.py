@@ -1,11 +1,11 @@
 import os
-import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from sahwo import WaveformError, crossings, differential, emit, load, startup_figures
+from sahwo import WaveformError, check_stop, crossings, differential, emit, load, startup_figures
 
-wave = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.txt"))
+folder = os.environ.get("SIGNOFF_DIR", ".")
+wave = load(os.path.join(folder, "startup.txt"))
 time = wave["time"]
+check_stop(time, folder)
 lo = differential(wave, "v(lop)", "v(lon)")
 
 # EN edges at half supply

@@ -1,12 +1,14 @@
 from .amplitude import cycle_peaks, swing_pp
 from .frequency import crossings, frequency
 from .power import average_power
-from .report import emit
+from .netlist import NetlistError, read_subckt
+from .report import emit, read_figures
 from .startup import startup_figures
 from .tuning import tuning_figures
-from .waveform import WaveformError, check_window, differential, load
+from .waveform import WaveformError, check_stop, check_window, differential, load, stop_time, vectors
 
 __all__ = [
-    "WaveformError", "average_power", "check_window", "crossings", "cycle_peaks", "differential",
-    "emit", "frequency", "load", "startup_figures", "swing_pp", "tuning_figures",
+    "NetlistError", "WaveformError", "average_power", "check_stop", "check_window", "crossings", "cycle_peaks",
+    "differential", "emit", "frequency", "load", "read_figures", "read_subckt", "startup_figures", "stop_time", "swing_pp", "tuning_figures",
+    "vectors",
 ]

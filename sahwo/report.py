@@ -18,3 +18,20 @@ def emit(figures, stream=sys.stdout):
     # Signoff cannot parse inf or nan, so the bench must fail instead
     if bad:
         raise WaveformError(f"non-finite figures: {', '.join(bad)}")
+
+
+def read_figures(path):
+    """The figures that emit wrote to a post log, as {name: value}; any other line is an error."""
+    figures = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            name, sep, value = line.strip().partition(" = ")
+            try:
+                if not sep or not name:
+                    raise ValueError
+                figures[name] = float(value)
+            except ValueError:
+                raise WaveformError(f"{path}:{number}: not a figure line: {line.strip()!r}") from None
+    if not figures:
+        raise WaveformError(f"{path}: no figures")
+    return figures

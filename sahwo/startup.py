@@ -4,7 +4,7 @@ import numpy as np
 
 from .amplitude import MIN_CYCLES, cycle_peaks
 from .frequency import frequency
-from .waveform import check_window
+from .waveform import WaveformError, check_window
 
 
 def _settle_time(centres, swing, threshold):
@@ -20,13 +20,21 @@ def _settle_time(centres, swing, threshold):
     return centres[last] + fraction * (centres[last + 1] - centres[last])
 
 
-def _edge(t, v, t_en, en_high, settle, level, tolerance, floor):
+def _edge(t, v, t_en, en_high, settle, level, tolerance, floor, idle, idle_level):
     stop = t_en + en_high
     check_window(t, t_en, stop)
     inside = (t >= t_en) & (t <= stop)
     centres, swing = cycle_peaks(t[inside], v[inside])
-    edge = {"t_en_ns": t_en * 1e9, "started": False, "final_pp": 0.0, "variation": math.nan,
-            "startup_ns": math.nan, "freq_ghz": math.nan}
+
+    # IDLE OUTPUT BEFORE THE EDGE
+    # Taken from the bare samples, because a quiet output may never cross zero.
+    check_window(t, t_en - idle, t_en)
+    before = v[(t >= t_en - idle) & (t <= t_en)]
+    if before.size < 2:
+        raise WaveformError(f"{before.size} samples in the {idle * 1e9:.3g} ns before the EN edge "
+                            f"at {t_en * 1e9:.6g} ns")
+    edge = {"t_en_ns": t_en * 1e9, "started": False, "idle_pp": float(before.max() - before.min()),
+            "final_pp": 0.0, "variation": math.nan, "startup_ns": math.nan, "freq_ghz": math.nan}
 
     # SETTLED ENVELOPE
     last = centres >= stop - settle
@@ -38,6 +46,10 @@ def _edge(t, v, t_en, en_high, settle, level, tolerance, floor):
     if edge["variation"] > tolerance or final < floor:
         return edge
 
+    # An oscillator that was still running at the edge has not started from it
+    if edge["idle_pp"] >= idle_level * final:
+        return edge
+
     edge["started"] = True
     edge["startup_ns"] = float((_settle_time(centres, swing, level * final) - t_en) * 1e9)
     edge["freq_ghz"] = frequency(t, v, stop - settle, stop) / 1e9
@@ -45,11 +57,11 @@ def _edge(t, v, t_en, en_high, settle, level, tolerance, floor):
 
 
 def startup_figures(t, v_diff, t_en, en_high_ns=26.0, settle_window_ns=3.0, level=0.9,
-                    tolerance=0.02, floor=0.01):
+                    tolerance=0.02, floor=0.01, idle_window_ns=0.5, idle_level=0.1):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v_diff, dtype=float)
-    edges = [_edge(t, v, float(start), en_high_ns * 1e-9, settle_window_ns * 1e-9,
-                   level, tolerance, floor) for start in np.atleast_1d(t_en)]
+    edges = [_edge(t, v, float(start), en_high_ns * 1e-9, settle_window_ns * 1e-9, level, tolerance,
+                   floor, idle_window_ns * 1e-9, idle_level) for start in np.atleast_1d(t_en)]
     started = [edge for edge in edges if edge["started"]]
     figures = {"startup_ns": math.inf, "edges_started": len(started),
                "f_min_ghz": math.nan, "f_max_ghz": math.nan, "per_edge": edges}

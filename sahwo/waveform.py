@@ -1,8 +1,11 @@
+import math
+import os
 from pathlib import Path
 
 import numpy as np
 
 MIN_ROWS = 16
+STOP_TOLERANCE = 1e-6  # of the stop time
 
 
 class WaveformError(ValueError):
@@ -58,11 +61,16 @@ def load(path, min_rows=MIN_ROWS, scale="time"):
     return {name: data[:, column].copy() for column, name in enumerate(names)}
 
 
-def differential(waves, positive, negative):
-    missing = [name for name in (positive, negative) if name.lower() not in waves]
+def vectors(waves, *names):
+    missing = [name for name in names if name.lower() not in waves]
     if missing:
         raise WaveformError(f"vectors {missing} not in waveform (has {sorted(waves)})")
-    return waves[positive.lower()] - waves[negative.lower()]
+    return [waves[name.lower()] for name in names]
+
+
+def differential(waves, positive, negative):
+    plus, minus = vectors(waves, positive, negative)
+    return plus - minus
 
 
 def check_window(t, start, stop):
@@ -71,3 +79,33 @@ def check_window(t, start, stop):
         raise WaveformError(f"empty window [{start:.6g}, {stop:.6g}] s")
     if start < t[0] - slack or stop > t[-1] + slack:
         raise WaveformError(f"window [{start:.6g}, {stop:.6g}] s outside data [{t[0]:.6g}, {t[-1]:.6g}] s")
+
+
+def stop_time(folder=None):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".") if folder is None else folder)
+    path = folder / "stop"
+    if not path.is_file():
+        raise WaveformError(f"{path}: stop time file not found")
+    fields = path.read_text(errors="replace").split()
+    if len(fields) != 1:
+        raise WaveformError(f"{path}: expected one stop time, found {len(fields)} fields")
+    try:
+        stop = float(fields[0])
+    except ValueError:
+        raise WaveformError(f"{path}: unparseable stop time '{fields[0]}'") from None
+    if not (math.isfinite(stop) and stop > 0):
+        raise WaveformError(f"{path}: stop time {fields[0]} is not a positive number")
+    return stop
+
+
+def check_stop(t, folder=None):
+    # A transient that aborts still writes the rows it reached, so every
+    # waveform must end at the stop time that its deck wrote beside it.
+    stop = stop_time(folder)
+    t = np.asarray(t, dtype=float)
+    if t.size == 0:
+        raise WaveformError("waveform has no time points")
+    end = float(t[-1])
+    if abs(end - stop) > STOP_TOLERANCE * stop:
+        raise WaveformError(f"waveform ends at {end:.9g} s, the transient stops at {stop:.9g} s")
+    return stop

@@ -1,11 +1,11 @@
 * Sahwo slow-wave coplanar stripline, 20 RLGC sections per conductor pair
 * Node k sits k/20 of the length from the open end; section 20 ends on the VDD short.
 * The line stands for the drawn S-CPS and is not a kit device, so its R, L, G and C are ideal.
-*   Loaded line: L_total 266 pH differential, own capacitance 150 fF differential
+*   Loaded line: L_total 183 pH differential, own capacitance 150 fF differential
 *   Q of 15 per section at 24 GHz, split as Q_L = 16 (series R) and Q_C = 240 (shunt G)
 
 .subckt sahwo_line VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10
-.param lsec = 6.65p              ; per conductor, 266 pH / 20 sections / 2 conductors
+.param lsec = 4.57p              ; per conductor, 183 pH / 20 sections / 2 conductors
 .param rsec = '2*3.14159265*24e9*lsec/16'
 .param csec = 7.5f               ; differential, 150 fF / 20
 .param rshunt = '240/(2*3.14159265*24e9*csec)'

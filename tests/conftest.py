@@ -1,12 +1,10 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def time_grid(stop, step=0.5e-12, jitter=True, seed=7):
@@ -16,6 +14,13 @@ def time_grid(stop, step=0.5e-12, jitter=True, seed=7):
     steps = step * (1 - 0.6 * rng.random(count)) if jitter else np.full(count, step)
     t = np.concatenate(([0.0], np.cumsum(steps)))
     return np.append(t[t < stop - 0.1 * step], stop)
+
+
+def write_wave(path, names, columns):
+    # wrdata layout: one header line of vector names, then a row a time point
+    rows = "".join(" ".join(f"{value:.15e}" for value in row) + "\n" for row in np.column_stack(columns))
+    path.write_text(" " + " ".join(names) + "\n" + rows)
+    return path
 
 
 @pytest.fixture

@@ -12,13 +12,21 @@ def test_constant_supply():
 
 
 def test_pairs_add_in_any_order():
+    # Core 12 mW. Buffer 1.8 mW from the means plus 0.1 mW from the in-phase ripple,
+    # whole periods of 24 GHz over the window.
     t = time_grid(1e-9)
+    ripple = np.sin(2 * np.pi * 24e9 * t)
     core = (np.full(t.size, 1.2), np.full(t.size, -10e-3))
-    buffer = (np.full(t.size, 0.9), -2e-3 * (1 + np.sin(2 * np.pi * 24e9 * t)))
+    buffer = (0.9 + 0.1 * ripple, -2e-3 * (1 + ripple))
+    assert average_power(t, *core, 0, 1e-9) == pytest.approx(12e-3, rel=1e-9)
+    assert average_power(t, *buffer, 0, 1e-9) == pytest.approx(1.9e-3, rel=1e-4)
+
     forward = average_power(t, [core[0], buffer[0]], [core[1], buffer[1]], 0, 1e-9)
     backward = average_power(t, [buffer[0], core[0]], [buffer[1], core[1]], 0, 1e-9)
-    assert forward == pytest.approx(backward, rel=1e-12)
-    assert forward == pytest.approx(12e-3 + 1.8e-3, rel=2e-3)
+    for total in (forward, backward):
+        assert total == pytest.approx(13.9e-3, rel=1e-5)
+        assert total == pytest.approx(average_power(t, *core, 0, 1e-9) + average_power(t, *buffer, 0, 1e-9),
+                                      rel=1e-12)
 
 
 def test_ramp_over_partial_window():

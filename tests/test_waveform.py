@@ -1,13 +1,8 @@
 import numpy as np
 import pytest
+from conftest import write_wave as write
 
-from sahwo import WaveformError, differential, load, swing_pp
-
-
-def write(path, names, columns):
-    rows = "".join(" ".join(f"{value:.15e}" for value in row) + "\n" for row in np.column_stack(columns))
-    path.write_text(" " + " ".join(names) + "\n" + rows)
-    return path
+from sahwo import WaveformError, check_stop, differential, load, stop_time, swing_pp, vectors
 
 
 def test_load_lower_cases_names(tmp_path):
@@ -58,3 +53,62 @@ def test_differential_missing_vector():
     waves = {"time": np.zeros(3), "v(lop)": np.zeros(3)}
     with pytest.raises(WaveformError, match=r"\['v\(lon\)'\] not in waveform"):
         differential(waves, "v(lop)", "v(lon)")
+
+
+def test_vectors_in_order():
+    waves = {"time": np.zeros(3), "v(vdd)": np.ones(3), "i(vdd)": np.full(3, -1.0)}
+    volts, amps = vectors(waves, "V(VDD)", "i(vdd)")
+    assert np.all(volts == 1.0) and np.all(amps == -1.0)
+    with pytest.raises(WaveformError, match=r"\['v\(vref\)', 'i\(vref\)'\] not in waveform"):
+        vectors(waves, "v(vdd)", "v(vref)", "i(vref)")
+
+
+# STOP TIME
+def test_stop_time_as_ngspice_writes_it(tmp_path):
+    (tmp_path / "stop").write_text("3E-09\n")
+    assert stop_time(tmp_path) == 3e-9
+    t = np.linspace(0, 3e-9, 6001)
+    assert check_stop(t, tmp_path) == 3e-9
+    assert check_stop(t * (1 - 0.5e-6), tmp_path) == 3e-9
+
+
+@pytest.mark.parametrize("end", [1.25e-9, 3e-9 * (1 - 2e-6), 3.1e-9])
+def test_waveform_short_of_stop(tmp_path, end):
+    (tmp_path / "stop").write_text("3E-09\n")
+    with pytest.raises(WaveformError, match="transient stops at 3e-09 s"):
+        check_stop(np.linspace(0, end, 100), tmp_path)
+
+
+def test_stop_from_signoff_dir(tmp_path, monkeypatch):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "stop").write_text("1.5E-08\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    assert stop_time() == 15e-9
+    with pytest.raises(WaveformError, match="ends at 1e-08 s"):
+        check_stop(np.linspace(0, 10e-9, 100))
+
+    # Without SIGNOFF_DIR the run folder is the current one
+    monkeypatch.delenv("SIGNOFF_DIR")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(WaveformError, match="stop time file not found"):
+        stop_time()
+    monkeypatch.chdir(run)
+    assert stop_time() == 15e-9
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("", "found 0 fields"),
+    ("3E-09 91E-09\n", "found 2 fields"),
+    ("3E-O9\n", "unparseable stop time '3E-O9'"),
+    ("$tstop\n", "unparseable"),
+    ("0\n", "not a positive number"),
+    ("-3E-09\n", "not a positive number"),
+    ("nan\n", "not a positive number"),
+])
+def test_bad_stop_file(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "stop").write_text(text)
+    with pytest.raises(WaveformError, match=message):
+        check_stop(np.linspace(0, 3e-9, 100), tmp_path)

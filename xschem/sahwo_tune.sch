@@ -42,26 +42,51 @@ T {RANGE SELECT} -100 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNW l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l13 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 sig_type=std_logic lab=RNGT}
-C {lab_pin.sym} 20 -270 0 1 {name=l15 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 20 -270 0 1 {name=l15 sig_type=std_logic lab=WMID}
 C {lab_pin.sym} 20 -300 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPW l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l17 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 180 -300 0 0 {name=l18 sig_type=std_logic lab=RNGB}
-C {lab_pin.sym} 220 -270 0 1 {name=l19 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 220 -270 0 1 {name=l19 sig_type=std_logic lab=WMID}
 C {lab_pin.sym} 220 -300 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {wide range, equal widths balance the slow-cold crossover near 0.55 V
-worst tau 2.7 ns with 2 kohm and 0.5 pF at slow} -100 -240 0 0 0.2 0.2 {}
+worst tau 2.7 ns with 2 kohm and 0.5 pF at slow
+two switches in series with their middle held on FILT in the fine range: at 1.08 V
+VTUNE reaches 1.1 V, above the off pMOS's gate, and its leakage, about 130 nA at ff
+and 85 C, pulled VC up 65 mV through RF; now it flows into the band tree} -100 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MNW2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 1 {name=l300 sig_type=std_logic lab=WMID}
+C {lab_pin.sym} 580 -300 0 0 {name=l301 sig_type=std_logic lab=RNGT}
+C {lab_pin.sym} 620 -270 0 1 {name=l302 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 620 -300 0 1 {name=l303 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPW2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 1 {name=l304 sig_type=std_logic lab=WMID}
+C {lab_pin.sym} 780 -300 0 0 {name=l305 sig_type=std_logic lab=RNGB}
+C {lab_pin.sym} 820 -270 0 1 {name=l306 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 820 -300 0 1 {name=l307 sig_type=std_logic lab=VDD}
+T {second wide-range switch, as wide as the first} 560 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MNS l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 1 {name=l308 sig_type=std_logic lab=WMID}
+C {lab_pin.sym} 980 -300 0 0 {name=l309 sig_type=std_logic lab=RNGB}
+C {lab_pin.sym} 1020 -270 0 1 {name=l310 sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 1020 -300 0 1 {name=l311 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 1 {name=l312 sig_type=std_logic lab=WMID}
+C {lab_pin.sym} 1180 -300 0 0 {name=l313 sig_type=std_logic lab=RNGT}
+C {lab_pin.sym} 1220 -270 0 1 {name=l314 sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 1220 -300 0 1 {name=l315 sig_type=std_logic lab=VDD}
+T {fine range: holds the middle on FILT, sized like MNF and MPF; it carries only the first switch's leakage} 960 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MNF l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l21 sig_type=std_logic lab=TREE}
 C {lab_pin.sym} -20 -120 0 0 {name=l22 sig_type=std_logic lab=RNGB}
-C {lab_pin.sym} 20 -90 0 1 {name=l23 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 20 -90 0 1 {name=l23 sig_type=std_logic lab=FILT}
 C {lab_pin.sym} 20 -120 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -120 0 0 {name=MPF l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -150 0 1 {name=l25 sig_type=std_logic lab=TREE}
 C {lab_pin.sym} 180 -120 0 0 {name=l26 sig_type=std_logic lab=RNGT}
-C {lab_pin.sym} 220 -90 0 1 {name=l27 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 220 -90 0 1 {name=l27 sig_type=std_logic lab=FILT}
 C {lab_pin.sym} 220 -120 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {fine range, sized like the tree} -100 -60 0 0 0.2 0.2 {}
+T {fine range, sized like the tree, ahead of the filter so the filter takes its noise} -100 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 -200 0 0 {name=CVC model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l29 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 420 -170 0 1 {name=l30 sig_type=std_logic lab=VSS}
@@ -179,3 +204,29 @@ C {lab_pin.sym} 1820 390 0 1 {name=l109 sig_type=std_logic lab=TREE}
 C {lab_pin.sym} 1820 360 0 1 {name=l110 sig_type=std_logic lab=VDD}
 T {level 4, BAND[4]} 1580 420 0 0 0.2 0.2 {}
 
+
+T {COARSE-BUS FILTER} 700 -400 0 0 0.3 0.3 {}
+T {In the fine range the tap reaches VC through 500 k and 60 pF. Above the corner the filter's own noise at VC is
+sqrt(4kT/R)/(2 pi f C), 0.5 nV/rtHz at 1 MHz, and every source ahead of RF is filtered too. The time constant is
+30 us at tt and about 45 us at slow.} 700 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 -200 0 0 {name=RF w=0.5u l=180u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -230 0 0 {name=l200 sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 800 -170 0 0 {name=l201 sig_type=std_logic lab=VC}
+T {about 500 k} 740 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=CF[3:0] model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -230 0 0 {name=l202 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1000 -170 0 0 {name=l203 sig_type=std_logic lab=FILT_BOTTOM}
+T {4 x 15 pF} 940 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MCF l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 1 {name=l204 sig_type=std_logic lab=FILT_BOTTOM}
+C {lab_pin.sym} 1180 -200 0 0 {name=l205 sig_type=std_logic lab=RNGB}
+C {lab_pin.sym} 1220 -170 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -200 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {The capacitor is switched at its ground side, so VTUNE sees only this drain in the wide range.
+Its noise appears at VC almost whole in the fine range, which is why it is 40 um (about 15 ohm).} 1140 -150 0 0 0.2 0.2 {}
+
+T {VTUNE DECOUPLING} 700 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CVT model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 70 0 0 {name=l208 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 800 130 0 0 {name=l209 sig_type=std_logic lab=VSS}
+T {0.2 pF common-mode return of the fine gates' bias resistors} 740 150 0 0 0.2 0.2 {}

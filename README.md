@@ -12,32 +12,39 @@ Sahwo is a 24 GHz distributed standing-wave VCO hard macro on IHP SG13G2, the ch
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas from the kit's device subcircuits and estimated wire loads.
+`sahwo_core` (the pairs, EN switches, tails and varactor groups) is drawn in Magic and passes DRC and LVS (`signoff run signoff/sahwo_core.toml`); every bench simulates its capacitance-only extraction. The line, bias, ladder, tune and buffer blocks are simulated from their schematics, with junction areas from the kit's device subcircuits.
 
-All figures are from the sign-off run on the schematic at commit c94b601 (runs/signoff-schematic-c94b601.md), worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C), unless a corner is named.
+Every figure below comes from the sign-off run runs/signoff-814ec22.md, worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) and, where the specification asks, over temperature and six fixed-seed mismatch samples, unless a corner is named. "Extracted" means the core's extracted netlist with the other blocks' schematics.
 
-| Figure | Specification | Result (schematic) | Status |
-|---|---|---|---|
-| Frequency at VTUNE 0.6 V, wide range, tt | 23.75 to 24.35 GHz | 24.10 GHz | met |
-| Same, every corner | 22.5 to 25.5 GHz | 23.49 to 24.78 GHz | met |
-| Wide range | contains 23.75 to 24.35 GHz, span 1.6 GHz | 22.40 to 24.81 GHz at fast, 23.30 to 25.72 GHz at slow, span 2.41 GHz or more | met |
-| Wide linearity, nine points 0.2 to 1.0 V | 3% of span | 2.53% at tt, 6.57% at slow | missed at slow and fast |
-| Wide gain ratio | 2.5 (stretch 1.8) | 1.47 at tt, 2.12 at slow | met (stretch missed) |
-| Fine span, band code 16 | 300 MHz | 326 to 353 MHz | met |
-| Fine largest gain | 450 MHz/V | 434 at tt, 473 at slow | missed at slow |
-| Fine linearity | 3% of span | 2.39% at tt, 8.32% at slow | missed at slow and fast |
-| Fine gain ratio | 2.5 (stretch 1.8) | 1.49 at tt, 2.67 at slow | missed at slow |
-| Start-up, EN to 90%, 1.08 V, -40 and 85 C | 20 ns, 3 of 3 edges | 2.25 ns worst, 3 of 3 edges | met |
-| Mode after a third-mode start | 20 to 30 GHz | 23.30 to 24.63 GHz | met |
-| Swing into the load, -40 and 85 C | 400 mVpp differential | 959 mVpp worst | met |
-| Power, 1.2 V, 27 C, tt | 24 mW | 14.6 mW | met |
-| Mismatch, 6 fixed seeds at tt | start-up 20 ns, linearity 3%, gain ratio 2.5 | 1.47 ns, 2.58% wide, 2.52% fine, ratios 1.48 and 1.50 | met |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | -92 dBc/Hz | -91.5 at tt, -88.7 at slow, -94.4 at fast (dBc/Hz) | stretch missed at tt and slow |
-| Model agreement, band calibration, logic and flow rows | | | not built |
+| Figure | Specification | Result | From | Status |
+|---|---|---|---|---|
+| Frequency at VTUNE 0.6 V, wide range, tt | 23.75 to 24.35 GHz | 24.11 GHz | extracted | met |
+| Same, every corner | 22.5 to 25.5 GHz | 23.80 to 24.36 GHz | extracted | met |
+| Wide range | contains 23.75 to 24.35 GHz, span 1.6 GHz | lowest 22.64 to 23.12 GHz, highest 24.97 to 25.54 GHz, span 2.33 GHz or more | extracted | met |
+| Wide linearity, nine points 0.2 to 1.0 V | 3% of span | 1.87% at tt, 2.18% at slow | extracted | met |
+| Wide gain ratio | 2.5 (stretch 1.8) | 1.26 to 1.45 | extracted | met (stretch met) |
+| Wide monotonic, smallest step gain | 1 MHz/V | 1643 MHz/V | extracted | met |
+| Fine span, band code 16 | 300 MHz | 339 to 368 MHz | extracted | met |
+| Fine largest gain | 450 MHz/V | 400 at tt, 403 at fast, 443 at slow (MHz/V) | extracted | met |
+| Fine linearity | 3% of span | 1.26% to 2.55% (slow) | extracted | met |
+| Fine gain ratio | 2.5 (stretch 1.8) | 1.32 to 1.45 | extracted | met (stretch met) |
+| Fine monotonic, smallest step gain | 1 MHz/V | 250 MHz/V | extracted | met |
+| Start-up, EN to 90%, 1.08 V, -40 and 85 C | 20 ns, 3 of 3 edges | 8.65 ns worst, 3 of 3 edges | extracted | met |
+| Mode after a third-mode start | 20 to 30 GHz | 23.83 to 24.39 GHz | extracted | met |
+| Swing into the load, -40 and 85 C | 400 mVpp differential | 688 mVpp worst | extracted | met |
+| Power, 1.2 V, 27 C, tt | 24 mW | 12.95 mW | extracted | met |
+| Mismatch, 6 fixed seeds at tt | start-up 20 ns, linearity 3%, gain ratio 2.5 | 3.41 ns, 2.16% wide, 2.08% fine, ratios 1.38 and 1.40 | extracted | met |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | -92 dBc/Hz | -94.6 to -93.2 dBc/Hz over the corners | extracted | stretch met |
+| Device stress (the project's own rows), VTUNE 0.1 and 1.1 V | 1.65 V | 1.55 V at worst (VSS group, fine range, tt) | extracted | met |
+| Model agreement, band calibration, logic and flow rows | | | | not built |
 
-The phase-noise figure is an estimate, not a periodic noise analysis: the device noise factor comes from `.noise` at the operating point, the tank's Q and resistance from the passive tank's noise peak, and the bias-resistor and ladder terms from `.noise` at 1 MHz times the measured tuning gains. The pnoise bench prints each term.
+The phase-noise figure is an estimate, not a periodic noise analysis: the device noise factor comes from `.noise` at the operating point, the tank's Q and resistance from the passive tank's noise peak, and the bias-resistor, ladder-offset and coarse-bus terms from `.noise` at 1 MHz times the measured tuning gains. The pnoise bench prints each term; in runs/signoff-814ec22.md they are at tt -111.3 (devices), -97.4 (bias resistors), -97.4 (ladder offsets) and -112.5 dBc/Hz (coarse bus), -94.3 dBc/Hz in all, against an aim of -100 dBc/Hz that is not reached; the coarse-bus term is -112.9 at slow and -110.9 at fast.
+
+Records of the make targets, each on the extracted core: band step and reach over all 32 codes and the fine range at codes 0, 16 and 31 at the three corners (runs/bands.md), the benches at the crossings of supply, temperature and the passives (runs/crossings.md), settling of a point against a 20 ns run (runs/settling.md), and each varactor group's step centre at the three corners (runs/varactor.md).
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+![Drawn core](doc/sahwo_core_layout.png)
 
 ## Running it
 
@@ -50,15 +57,18 @@ make steady    # netlists, then the steady bench at typical: frequency, swing, p
 make tests     # pytest, the pending list, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages and runs `make tests`. The whole of `.ci/run` in a fresh clone with an empty HOME took 27 min 49 s of wall time and 199 CPU-minutes on this machine's 8 cores at commit 5023672, ending in SIGNOFF OPEN with every open item on the pending list.
+Both targets first use pip to install the packages in `requirements.txt` and the measurement package `sahwo` (editable) into the `python3` on the path, so a fresh virtual environment is enough. The bench scripts and tests then import `sahwo` from the working tree. The installed package follows the clone that last ran a target, so run `make install` in a clone before calling `signoff sim` there by hand.
 
-Longer jobs are make targets whose records go to `runs/`: `make varactor` characterises both varactor types against the tuning bus at all three corners.
+`.ci/run` installs the Python packages and runs `make tests`. In a fresh clone of commit 68c186c beside the shared lock, with an empty HOME, it took 1752 s (29 min) of wall time and 194 CPU-minutes on this machine's 8 cores, ending in SIGNOFF OPEN for both configurations with every open item on the pending list and the same figures as runs/signoff-814ec22.md; at commit 814ec22 it took 1858 s (31 min). CI aims at 30 minutes, so it sits within about a minute of that aim.
+
+Longer jobs are make targets whose records go to `runs/`: `make varactor` characterises every varactor group of the core against its bus at all three corners, `make bands` runs the band codes, `make crossings` the crossings of supply, temperature and the passives, and `make settling` one point against a 20 ns run. `make layout` draws the core (build/layout/sahwo_core.gds) and `make extracted` writes its extracted netlist, with each set of parallel fingers as one instance (doc/notes/extracted-core-cpu.md).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: core, bias, ladder, tune, buffer |
+| layout/ | the core's Magic Tcl script and the extracted netlist's finger merge |
 | spice/ | top level `sahwo`, the line model `sahwo_line` and the bench load `sahwo_load` |
 | bench/ | ngspice decks with their Python post scripts |
 | sahwo/ | measurement package (frequency, swing, power, tuning figures, start-up) |

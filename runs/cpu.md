@@ -13,3 +13,14 @@ The frequency point is more than twice its budget. Its steps are set by the trun
 - the start-up noise source samples every 10 ps, because each sample is a breakpoint.
 
 No bench was shortened below the length its rows need. With 11 points a tuning run, a full sign-off run took 207 CPU-minutes at commit c94b601 and the whole of .ci/run 199 CPU-minutes at commit 5023672, against the plan's 190. The wall time of CI is recorded in the README.
+
+## Extracted core (2026-12-23)
+
+The steady deck at tt, as `signoff sim` wrote it, was run by hand with each netlist of the drawn core, both at once while four other ngspice runs shared the machine (doc/notes/extracted-core-cpu.md):
+
+| Run | Core netlist | CPU |
+|---|---|---|
+| One frequency point (steady deck at tt, reltol 1e-4, 0.5 ps maximum step) | Magic's extraction, 404 transistor instances | 84.5 s |
+| Same | the same extraction with each set of parallel fingers as one instance, 78 instances | 34.2 s |
+
+Both gave 24.1139 GHz, 1022.93 mVpp and 12.9536 mW. Every bench now uses the merged netlist. The whole sign-off run of signoff/sahwo.toml on it, on the working tree that became commit 3f3869e, with `make settling`, `make varactor` and `make bands` running beside it for most of its length, took 4201 s of wall time and 16,516 CPU-s (275 CPU-minutes).

@@ -1,0 +1,20 @@
+# The fine range at band codes 0 and 31
+
+## What happened
+The sign-off rows hold the fine range at band code 16, where every corner meets them on the extracted core. Until the band search exists, codes 0, 16 and 31 stand for whatever code it will pick, against targets of a 320 to 370 MHz span and a largest step of at most 1.15 times the average, inside the specification's 450 MHz/V and 3%. `make bands` (runs/bands.md) misses eleven of these at the three codes:
+
+| Corner | Code | Span | Largest gain | Largest over average step | Linearity |
+|---|---|---|---|---|---|
+| tt | 0 / 16 / 31 | 356 / 350 / 329 MHz | 412 / 400 / 394 MHz/V | 1.158 / 1.144 / 1.196 | 1.94 / 1.79 / 2.07 % |
+| slow | 0 / 16 / 31 | 367 / 368 / 360 MHz | 484 / 443 / 462 MHz/V | 1.318 / 1.203 / 1.288 | 3.19 / 2.55 / 3.02 % |
+| fast | 0 / 16 / 31 | 354 / 343 / 317 MHz | 394 / 402 / 360 MHz/V | 1.116 / 1.172 / 1.134 | 0.79 / 1.22 / 1.86 % |
+
+At slow the largest gain passes 450 MHz/V and the linearity 3% at both ends of the band; at fast the span at code 31 is 3 MHz short of 320 MHz. The band step (at most 35 MHz) and the reach (the search ends on codes 17, 24 and 8 at tt, slow and fast, with at least 7 codes to spare at each end) meet their targets.
+
+## Cause
+At slow every step centre moves up by 0.07 to 0.085 V (runs/varactor.md). The fine group on VOB, the largest, is centred at 1.23 V at slow, beyond the 1.1 V end of the range, and changes by only 3.0 fF inside it against 4.2 fF at tt, while the fine group on VSS, centred at 0.50 V, changes by 6.4 fF. The fine gain then gathers on the lower group's step, so the largest step grows against the average at slow at every code. At code 0 the whole tank sits about 0.5 GHz higher than at code 16, and the fine gain grows with it. At fast and code 31 the tank sits lowest, and the span falls with it.
+
+## Fix
+None yet: this is the first recorded attempt at these targets, and the circuit is unchanged. The next attempt should bring the upper fine group's step back inside the range at slow (a lower level for it than VOB, or its weight moved towards VOM), so that a shift of every centre moves about as much fine capacitance into the range as out of it. The specification's own rows at code 16 are met at every corner and in the mismatch samples, and `tune_fine` at the code the search picks comes with the band search; both stay listed in signoff/pending until then.
+
+The figures come from runs/bands.md. Its runs were made with the coarse-bus filter at 4 x 12.2 pF. The filter is now 4 x 15 pF; it holds VC at a DC level the change does not move and is a short at the oscillation frequency.
