@@ -21,13 +21,13 @@ First review
      - serious
      - Inversion-mode lv nMOS groups carry the steps. The kit's svaricap could not be kept (see the note on svaricaps at 85 C), so every group is lv.
      - ``make varactor`` (runs/varactor.md), ``tune_wide.span_ghz`` at every corner
-     - met on the extracted core: span 2.33 GHz or more at every corner (runs/signoff-814ec22.md); every group's step centre at the three corners in runs/varactor.md
+     - met on the extracted core: span 2.33 GHz or more at every corner (runs/signoff-6185327.md); every group's step centre at the three corners in runs/varactor.md
    * - 2
      - A fixed fine share cannot meet the fine span and the 450 MHz/V gain limit together.
      - serious
      - Fine groups sized apart from the coarse ones and aimed at 315 to 370 MHz/V average.
      - ``tune_fine`` at every corner
-     - met on the extracted core: fine span 339 to 368 MHz, largest fine gain 443 MHz/V at slow (runs/signoff-814ec22.md)
+     - met on the extracted core: fine span 339 to 368 MHz, largest fine gain 443 MHz/V at slow (runs/signoff-6185327.md)
    * - 3
      - A band step wider than the window the fine range must hit.
      - serious
@@ -45,19 +45,19 @@ First review
      - serious
      - Three EN edges, each 26 ns high and 4 ns low, with a 2% settling test over the last 3 ns.
      - ``startup`` bench
-     - met on the extracted core: 8.65 ns at worst, 3 of 3 edges (runs/signoff-814ec22.md)
+     - met on the extracted core: 8.65 ns at worst, 3 of 3 edges (runs/signoff-6185327.md)
    * - 6
      - Shared offsets give one range the other's bend correction.
      - serious
      - The fine groups have their own offsets (OF1 to OF5).
      - ``wide_linearity`` and ``fine_linearity``
-     - met on the extracted core at every corner and sample: 2.18% wide and 2.55% fine at worst (runs/signoff-814ec22.md); the groups now share offsets between ranges again (VSS, VOB), and the linearity rows hold with it (doc/notes/linearity-over-corners.md)
+     - met on the extracted core at every corner and sample: 2.18% wide and 2.55% fine at worst (runs/signoff-6185327.md); the groups now share offsets between ranges again (VSS, VOB), and the linearity rows hold with it (doc/notes/linearity-over-corners.md)
    * - 7
      - The tail gate line is recharged by the diode current on every EN edge.
      - serious
      - The gate line stays biased; EN opens series switches in the tails and buffer sinks.
      - ``startup`` at 1.08 V, both temperatures
-     - met (runs/signoff-814ec22.md)
+     - met (runs/signoff-6185327.md)
    * - 8
      - Frequency points started from noise leave nothing to measure.
      - serious
@@ -69,19 +69,19 @@ First review
      - serious
      - CPU of one point and one start-up run recorded before the bench lengths were fixed.
      - runs/cpu.md; CI time in the README
-     - met, narrowly: one extracted point takes about 35 CPU-s once its fingers are merged (84 CPU-s before, doc/notes/extracted-core-cpu.md); CI took 29 min at 68c186c and 31 min at 814ec22 (runs/signoff-814ec22.md)
+     - near the aim: one extracted point takes about 35 CPU-s once its fingers are merged (84 CPU-s before, doc/notes/extracted-core-cpu.md); CI took 34 min at 6185327 with other work on the machine (runs/signoff-6185327.md)
    * - 10
      - Varactor bias resistors trade line loading against FM noise.
      - serious
      - rppd bias resistors (0.5 um by 80 um); the pnoise bench prints the bias-resistor term.
      - ``pnoise.pn_bias_dbc``
-     - built: -97.4 dBc/Hz at tt (runs/signoff-814ec22.md)
+     - built: -97.4 dBc/Hz at tt (runs/signoff-6185327.md)
    * - 11
      - Ladder tap noise in the fine range.
      - minor
      - The offsets come from a pMOS follower (VOB) and its half (VOM), decoupled in the ladder, and the band taps from an IREF-fed string behind the coarse-bus filter; the pnoise bench prints the ladder and coarse-bus terms.
      - ``pnoise.pn_ladder_dbc``, ``pnoise.pn_coarse_dbc``
-     - built: -97.4 and -112.5 dBc/Hz at tt, -96.2 and -110.9 at fast (runs/signoff-814ec22.md)
+     - built: -97.4 and -112.5 dBc/Hz at tt, -96.2 and -110.9 at fast (runs/signoff-6185327.md)
 
 Second review
 -------------
@@ -101,7 +101,7 @@ Second review
      - serious
      - Every group is two lv devices in series with their sources and drains on the tuning bus, so each sees one side's swing. The wide tuning bench prints the peak varactor and pair voltages at its 0.1 V point.
      - ``tune_wide.varactor_vgs_peak_v``, ``pair_vds_peak_v`` at the fast corner
-     - met on the extracted core after the groups were turned round: the project's stress rows hold every peak at 1.65 V, the largest 1.55 V gate-to-channel on a VSS group in the fine range at tt (runs/signoff-814ec22.md); the first circuit's 2.18 V is in runs/stress-c94b601.md
+     - met on the extracted core after the groups were turned round: the project's stress rows hold every peak at 1.65 V, the largest 1.55 V gate-to-channel on a VSS group in the fine range at tt (runs/signoff-6185327.md); the first circuit's 2.18 V is in runs/stress-c94b601.md
    * - 2
      - Calibration started in the wide range or with EN low reports done at code 31.
      - serious
@@ -151,31 +151,31 @@ Review of the revised varactor plan
      - serious
      - The stress comes from the simulated gate: the tune benches print the peaks of the VSS-offset and highest-offset groups and of the pairs at VTUNE 0.1 and 1.1 V, and project rows hold them at 1.65 V.
      - ``stress_*`` rows in signoff/sahwo.toml at every corner
-     - met: 1.55 V at worst (runs/signoff-814ec22.md)
+     - met: 1.55 V at worst (runs/signoff-6185327.md)
    * - 14
      - A corner shift of 0.7 GHz with a 1.9 GHz span fails wide_low at slow and wide_high at fast, and VDD-fraction taps reach only 1.26 GHz at 1.08 V.
      - serious
      - Wide span at least 2.2 GHz with the mid-tune shift within 0.6 GHz at every corner; band step at most 40 MHz with two codes to spare at each end; taps from an IREF-fed string (doc/notes/band-taps.md).
      - wide rows at every corner; ``make bands`` (runs/bands.md)
-     - met: span 2.33 GHz or more, mid-tune 23.80 to 24.36 GHz against 24.11 GHz at tt (runs/signoff-814ec22.md); band step and reach in runs/bands.md
+     - met: span 2.33 GHz or more, mid-tune 23.80 to 24.36 GHz against 24.11 GHz at tt (runs/signoff-6185327.md); band step and reach in runs/bands.md
    * - 15
      - The full sign-off was over 30 minutes before the core was extracted, and the extracted core adds to every point.
      - serious
      - Cut each point's cost first: the extracted core's parallel fingers are merged (404 fingers into 78 instances, the same figures to six digits).
      - CI wall time in the README; doc/notes/extracted-core-cpu.md
-     - met, narrowly: .ci/run took 29 min and 194 CPU-minutes in a fresh clone of 68c186c (31 min and 208 CPU-minutes at 814ec22, runs/signoff-814ec22.md), against an aim of 30 min and a budget near 220 CPU-minutes
+     - near the aim, not met: .ci/run took 34 min and 215 CPU-minutes in a fresh clone of 6185327 with other work beside it (runs/signoff-6185327.md), against an aim of 30 min and a budget near 220 CPU-minutes
    * - 16
      - A fine span of 390 MHz with a largest step 1.15 times the average gives 448.5 MHz/V, 0.3% inside the gain limit.
      - minor
      - Fine span aimed at 320 to 370 MHz.
      - ``fine_span`` and ``fine_gain_max`` at every corner
-     - met: 339 to 368 MHz, 443 MHz/V at worst (runs/signoff-814ec22.md)
+     - met: 339 to 368 MHz, 443 MHz/V at worst (runs/signoff-6185327.md)
    * - 17
      - Above its corner an RC filter's own noise falls only as sqrt(4kT/R)/(2 pi C f), so a 100 kHz corner with 10 pF leaves the coarse-bus term near -103 dBc/Hz.
      - minor
      - R and C sized for -110 dBc/Hz at every corner: 500 kohm of rhigh and 60 pF of MIM.
      - ``pnoise.pn_coarse_dbc``
-     - met: -112.5, -112.9 and -110.9 dBc/Hz at tt, slow and fast (runs/signoff-814ec22.md, doc/notes/coarse-filter-noise.md)
+     - met: -112.5, -112.9 and -110.9 dBc/Hz at tt, slow and fast (runs/signoff-6185327.md, doc/notes/coarse-filter-noise.md)
 
 Review of the plan as changed while the core was drawn
 ------------------------------------------------------
@@ -209,7 +209,7 @@ Measurements changed the plan: the band taps moved from fractions of VDD to an I
      - serious
      - 60 um by 0.3 um at about 1 mA (doc/notes/offset-follower-noise.md).
      - ``pnoise.pn_ladder_dbc``
-     - built: -97.4 dBc/Hz at tt (runs/signoff-814ec22.md)
+     - built: -97.4 dBc/Hz at tt (runs/signoff-6185327.md)
    * - 21
      - A point measured from 1 to 3 ns may not have settled once the start changes.
      - serious
@@ -221,7 +221,7 @@ Measurements changed the plan: the band taps moved from fractions of VDD to an I
      - serious
      - Fine weights cut, and a small fine group on VOM.
      - ``fine_gain_max`` at every corner
-     - met: 443 MHz/V at slow (runs/signoff-814ec22.md)
+     - met: 443 MHz/V at slow (runs/signoff-6185327.md)
    * - 23
      - The band string's mirror leaves too little headroom at 1.08 V for the top taps.
      - serious
@@ -233,7 +233,7 @@ Measurements changed the plan: the band taps moved from fractions of VDD to an I
      - minor
      - The filter was enlarged to 500 kohm and 60 pF, and the pnoise bench runs at every corner.
      - ``pnoise`` at tt, slow and fast
-     - met: the Leeson estimate is -94.6 to -93.2 dBc/Hz over the corners (runs/signoff-814ec22.md)
+     - met: the Leeson estimate is -94.6 to -93.2 dBc/Hz over the corners (runs/signoff-6185327.md)
    * - 25
      - If IREF arrives late, the first counts of a search read a band string that is still rising.
      - serious
@@ -245,4 +245,4 @@ Measurements changed the plan: the band taps moved from fractions of VDD to an I
      - serious
      - Tails at 1.4 mA (28 fingers).
      - ``startup`` at 1.08 V and both temperatures, every corner and sample
-     - met: 8.65 ns at worst (runs/signoff-814ec22.md)
+     - met: 8.65 ns at worst (runs/signoff-6185327.md)

@@ -14,7 +14,7 @@ Sahwo is a 24 GHz distributed standing-wave VCO hard macro on IHP SG13G2, the ch
 
 `sahwo_core` (the pairs, EN switches, tails and varactor groups) is drawn in Magic and passes DRC and LVS (`signoff run signoff/sahwo_core.toml`); every bench simulates its capacitance-only extraction. The line, bias, ladder, tune and buffer blocks are simulated from their schematics, with junction areas from the kit's device subcircuits.
 
-Every figure below comes from the sign-off run runs/signoff-814ec22.md, worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) and, where the specification asks, over temperature and six fixed-seed mismatch samples, unless a corner is named. "Extracted" means the core's extracted netlist with the other blocks' schematics.
+Every figure below comes from the sign-off run runs/signoff-6185327.md, worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) and, where the specification asks, over temperature and six fixed-seed mismatch samples, unless a corner is named. "Extracted" means the core's extracted netlist with the other blocks' schematics.
 
 | Figure | Specification | Result | From | Status |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from the sign-off run runs/signoff-814ec22.md, worst ov
 | Device stress (the project's own rows), VTUNE 0.1 and 1.1 V | 1.65 V | 1.55 V at worst (VSS group, fine range, tt) | extracted | met |
 | Model agreement, band calibration, logic and flow rows | | | | not built |
 
-The phase-noise figure is an estimate, not a periodic noise analysis: the device noise factor comes from `.noise` at the operating point, the tank's Q and resistance from the passive tank's noise peak, and the bias-resistor, ladder-offset and coarse-bus terms from `.noise` at 1 MHz times the measured tuning gains. The pnoise bench prints each term; in runs/signoff-814ec22.md they are at tt -111.3 (devices), -97.4 (bias resistors), -97.4 (ladder offsets) and -112.5 dBc/Hz (coarse bus), -94.3 dBc/Hz in all, against an aim of -100 dBc/Hz that is not reached; the coarse-bus term is -112.9 at slow and -110.9 at fast.
+The phase-noise figure is an estimate, not a periodic noise analysis: the device noise factor comes from `.noise` at the operating point, the tank's Q and resistance from the passive tank's noise peak, and the bias-resistor, ladder-offset and coarse-bus terms from `.noise` at 1 MHz times the measured tuning gains. The pnoise bench prints each term; in runs/signoff-6185327.md they are at tt -111.3 (devices), -97.4 (bias resistors), -97.4 (ladder offsets) and -112.5 dBc/Hz (coarse bus), -94.3 dBc/Hz in all, against an aim of -100 dBc/Hz that is not reached; the coarse-bus term is -112.9 at slow and -110.9 at fast.
 
 Records of the make targets, each on the extracted core: band step and reach over all 32 codes and the fine range at codes 0, 16 and 31 at the three corners (runs/bands.md), the benches at the crossings of supply, temperature and the passives (runs/crossings.md), settling of a point against a 20 ns run (runs/settling.md), and each varactor group's step centre at the three corners (runs/varactor.md).
 
@@ -59,7 +59,7 @@ make tests     # pytest, the pending list, then signoff run on every configurati
 
 Both targets first use pip to install the packages in `requirements.txt` and the measurement package `sahwo` (editable) into the `python3` on the path, so a fresh virtual environment is enough. The bench scripts and tests then import `sahwo` from the working tree. The installed package follows the clone that last ran a target, so run `make install` in a clone before calling `signoff sim` there by hand.
 
-`.ci/run` installs the Python packages and runs `make tests`. In a fresh clone of commit 68c186c beside the shared lock, with an empty HOME, it took 1752 s (29 min) of wall time and 194 CPU-minutes on this machine's 8 cores, ending in SIGNOFF OPEN for both configurations with every open item on the pending list and the same figures as runs/signoff-814ec22.md; at commit 814ec22 it took 1858 s (31 min). CI aims at 30 minutes, so it sits within about a minute of that aim.
+`.ci/run` installs the Python packages and runs `make tests`. In a fresh clone of commit 6185327 beside the shared lock, with an empty HOME, it took 2023 s (34 min) of wall time and 215 CPU-minutes on this machine's 8 cores while other jobs started on the same machine, ending in SIGNOFF OPEN for both configurations with every open item on the pending list (runs/signoff-6185327.md). CI aims at 30 minutes, and this run was 4 minutes over it.
 
 Longer jobs are make targets whose records go to `runs/`: `make varactor` characterises every varactor group of the core against its bus at all three corners, `make bands` runs the band codes, `make crossings` the crossings of supply, temperature and the passives, and `make settling` one point against a 20 ns run. `make layout` draws the core (build/layout/sahwo_core.gds) and `make extracted` writes its extracted netlist, with each set of parallel fingers as one instance (doc/notes/extracted-core-cpu.md).
 

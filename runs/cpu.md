@@ -23,4 +23,4 @@ The steady deck at tt, as `signoff sim` wrote it, was run by hand with each netl
 | One frequency point (steady deck at tt, reltol 1e-4, 0.5 ps maximum step) | Magic's extraction, 404 transistor instances | 84.5 s |
 | Same | the same extraction with each set of parallel fingers as one instance, 78 instances | 34.2 s |
 
-Both gave 24.1139 GHz, 1022.93 mVpp and 12.9536 mW. Every bench now uses the merged netlist. The whole sign-off run of signoff/sahwo.toml on it, on the working tree that became commit 3f3869e, with `make settling`, `make varactor` and `make bands` running beside it for most of its length, took 4201 s of wall time and 16,516 CPU-s (275 CPU-minutes).
+Both gave 24.1139 GHz, 1022.93 mVpp and 12.9536 mW. Every bench now uses the merged netlist. The whole sign-off run of signoff/sahwo.toml on it, on a working tree whose sources landed in commit 6185327, with `make settling`, `make varactor` and `make bands` running beside it for most of its length, took 4201 s of wall time and 16,516 CPU-s (275 CPU-minutes).

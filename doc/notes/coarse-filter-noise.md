@@ -1,6 +1,6 @@
 # Coarse-bus filter: its term at 1 MHz
 
-**Seen.** With the band tap reaching VC through 200 k and 4 x 7.35 pF, the pnoise bench's coarse-bus term was above the -110 dBc/Hz that the plan sets for it. With 500 k (rhigh 0.5 um by 180 um) and 4 x 9.6 pF it was -109.3 dBc/Hz at tt (`signoff sim signoff/sahwo.toml pnoise --corner tt`, extracted core, coarse gain 2.30 GHz/V). With 4 x 12.2 pF it was -110.98 dBc/Hz at tt and -111.48 at slow, but -109.48 at fast (the whole sign-off run on the working tree that became commit 3f3869e, runs/cpu.md), where the coarse gain is 2.39 GHz/V.
+**Seen.** With the band tap reaching VC through 200 k and 4 x 7.35 pF, the pnoise bench's coarse-bus term was above the -110 dBc/Hz that the plan sets for it. With 500 k (rhigh 0.5 um by 180 um) and 4 x 9.6 pF it was -109.3 dBc/Hz at tt (`signoff sim signoff/sahwo.toml pnoise --corner tt`, extracted core, coarse gain 2.30 GHz/V). With 4 x 12.2 pF it was -110.98 dBc/Hz at tt and -111.48 at slow, but -109.48 at fast (the whole sign-off run on a working tree whose sources landed in commit 6185327, runs/cpu.md), where the coarse gain is 2.39 GHz/V.
 
 **Cause.** Above its corner the filter passes the band string's and tree's noise as 1/(2 pi f R C), and adds its own resistor's sqrt(4kT/R)/(2 pi f C). Both fall only with C once R is fixed by the time constant the band search can wait for, and the filter had been sized at tt.
 

@@ -11,6 +11,6 @@ The groups were turned round as the revised architecture says (gates biased from
 ## Attempt 3: VSS groups and a pMOS-follower level
 The upper groups take their offset from a pMOS source follower (gate on VSS, fed by a resistor from VDD) whose level moves by under 0.01 V over the corners, so their centroids move with the VSS groups' (+0.042 and -0.041 V against +0.038 and -0.041 V). The curve then shifts by about 0.04 V instead of bending. On the schematic, one VSS and one follower group a range gave 1.59, 2.31 and 2.82% wide and 0.77, 1.52 and 0.48% fine.
 
-The drawn core added about 100 fF of wiring and pad capacitance to the line and the gates, which lowered the frequency by 3 GHz and the spans by 40% (doc/notes/extracted-core-frequency.md). The groups were re-sized on the extracted core, a third offset (VOM, half of VOB) was tried and dropped from the coarse range, and the tails went to 1.4 mA to keep the RF swing that spreads each step. On the extracted core the resulting circuit meets every linearity and gain-ratio row at tt, slow, fast and in the six mismatch samples (runs/signoff-814ec22.md): wide linearity 1.87 to 2.18% with a gain ratio of 1.26 to 1.45, fine linearity 1.26 to 2.55% with a gain ratio of 1.32 to 1.45 and a largest fine gain of 443 MHz/V at slow, and at worst 2.16% wide and 2.08% fine over the samples. At band codes 0 and 31 and at the crossings it does not yet hold everywhere (doc/notes/fine-range-over-band-codes.md, doc/notes/crossings.md). The third attempt therefore closes these rows.
+The drawn core added about 100 fF of wiring and pad capacitance to the line and the gates, which lowered the frequency by 3 GHz and the spans by 40% (doc/notes/extracted-core-frequency.md). The groups were re-sized on the extracted core, a third offset (VOM, half of VOB) was tried and dropped from the coarse range, and the tails went to 1.4 mA to keep the RF swing that spreads each step. On the extracted core the resulting circuit meets every linearity and gain-ratio row at tt, slow, fast and in the six mismatch samples (runs/signoff-6185327.md): wide linearity 1.87 to 2.18% with a gain ratio of 1.26 to 1.45, fine linearity 1.26 to 2.55% with a gain ratio of 1.32 to 1.45 and a largest fine gain of 443 MHz/V at slow, and at worst 2.16% wide and 2.08% fine over the samples. At band codes 0 and 31 and at the crossings it does not yet hold everywhere (doc/notes/fine-range-over-band-codes.md, doc/notes/crossings.md). The third attempt therefore closes these rows.
 
 The figures of attempts 2 and 3 come from hand runs of scratch decks made while the groups were sized; those decks were not kept.

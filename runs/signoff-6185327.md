@@ -1,6 +1,6 @@
-Generated from the output of `.ci/run` in a fresh clone of commit 814ec22 on 2026-12-23, with an empty HOME and a new virtual environment, on this project's 8-core machine: the table is signoff run signoff/sahwo.toml's spec/table.md, copied unchanged, and the verdicts below are the last lines that each signoff run printed. sahwo_core is its extracted netlist (capacitance only, parallel fingers merged); the other blocks are schematics, which is why signoff writes "met on the schematic".
+Generated from the output of `.ci/run` in a fresh clone of commit 6185327 on 2026-12-23, beside the shared lock, with an empty HOME, on this project's 8-core machine, while three other jobs began work on the same machine: the table is signoff run signoff/sahwo.toml's spec/table.md, copied unchanged, and the verdicts below are the lines that each signoff run printed. sahwo_core is its extracted netlist (capacitance only, parallel fingers merged); the other blocks are schematics, which is why signoff writes "met on the schematic".
 
-Wall time of the whole of .ci/run: 1858 s (31 min); CPU: 12,470 s user (208 CPU-minutes). The spec check of signoff/sahwo.toml took 1715 s, its fault 31 s, and signoff/sahwo_core.toml about 90 s.
+Wall time of the whole of .ci/run: 2023 s (34 min); CPU: 12,889 s user (215 CPU-minutes). The spec check of signoff/sahwo.toml took 1870 s, its fault 33 s, and signoff/sahwo_core.toml about 115 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,15 +54,17 @@ Wall time of the whole of .ci/run: 1858 s (31 min); CPU: 12,470 s user (208 CPU-
 | Cross-coupled pairs, peak gate-drain voltage, fine range, VTUNE 0.1 and 1.1 V | at most 1.65 | 1.1728 | V | tt | 1.0733 | 1.1728 | met on the schematic |
 
 ```
-OPEN  spec         34 of 45 items passed, 1715 s
-PASS  faults       1 of 1 items passed, 31 s
-SIGNOFF OPEN sahwo (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
-PASS  lvs          1 of 1 items passed, 1 s
-PASS  pex          1 of 1 items passed, 1 s
-PASS  drc          1 of 1 items passed, 6 s
-OPEN  spec         2 of 3 items passed, 78 s
+PASS  lock         2 of 2 items passed, 0 s
+OPEN  spec         34 of 45 items passed, 1870 s
+PASS  faults       1 of 1 items passed, 33 s
+SIGNOFF OPEN sahwo (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 8 s
+OPEN  spec         2 of 3 items passed, 102 s
 PASS  faults       1 of 1 items passed, 3 s
-SIGNOFF OPEN sahwo_core (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
+SIGNOFF OPEN sahwo_core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 ```
 
 ## Figures from the post logs of the same run
@@ -74,7 +76,3 @@ The table above gives each row's worst, least and greatest. The README also quot
 | tt | -94.2602 | -111.337 | -97.4156 | -97.4327 | -112.455 | 400.418 |
 | slow | -94.5976 | -111.926 | -97.6511 | -97.8602 | -112.934 | 443.24 |
 | fast | -93.1884 | -110.574 | -96.4964 | -96.2152 | -110.947 | 402.621 |
-
-## Repeated at commit 68c186c
-
-The whole of `.ci/run` in a fresh clone of commit 68c186c, beside the shared lock (so `signoff lock` passed) and with an empty HOME, exited 0 in 1752 s of wall time with 11,641 s of user CPU (194 CPU-minutes). Its spec table is the same as the one above, row for row.
