@@ -10,7 +10,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists install steady tests signoff varactor layout extracted crossings bands settling clean
+.PHONY: all netlists install steady tests signoff varactor layout extracted crossings bands settling logic logic-reset flow model-curves chirps band-codes clean
 
 all: netlists
 
@@ -82,6 +82,28 @@ settling: install netlists extracted build/records.toml
 	  echo; echo '```'; \
 	  signoff sim build/records.toml settling --corner tt,slow,fast --at vt=0.2,0.6,1.0 --samples 0 --out build/signoff/settling; \
 	  echo '```'; } > runs/settling.md
+
+# BAND-CALIBRATION LOGIC: Icarus testbench on the model's curves, reset test, stock OpenROAD flow
+CURVES ?= model/curves
+
+logic:
+	python3 bench/logic.py logic --curves $(CURVES) --work build/logic/logic
+
+logic-reset:
+	python3 bench/logic.py reset --work build/logic/reset
+
+flow:
+	flow/sahwo_bandcal.sh build/flow
+
+# VERILOG-A MODEL: its curves at each corner (model/curves, committed), chirps and band codes on it (records in runs/)
+model-curves: install netlists extracted build/records.toml
+	python3 bench/model_curves.py --out model/curves
+
+chirps: install
+	python3 bench/chirps.py --out runs/chirps.md --png doc/sahwo_chirp.png
+
+band-codes: install
+	python3 bench/band_codes.py --out runs/band-codes.md
 
 clean:
 	rm -rf build

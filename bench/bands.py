@@ -58,13 +58,13 @@ def main():
         return bench, result.returncode, result.stdout + result.stderr
 
     if args.reuse:
-        results = {"band": (0, ""), "tune_fine": (0, "")}
+        results = {"band": (0, ""), "tune_fine_code": (0, "")}
     else:
         with ThreadPoolExecutor(2) as pool:
             results = {bench: (code, output) for bench, code, output in
-                       pool.map(run, [("band", CODES), ("tune_fine", FINE_CODES)])}
+                       pool.map(run, [("band", CODES), ("tune_fine_code", FINE_CODES)])}
     # Figures from each run's post log, which keeps six digits where signoff sim prints five
-    band, fine = from_posts("band"), from_posts("tune_fine")
+    band, fine = from_posts("band"), from_posts("tune_fine_code")
     missing = [(corner, code) for corner in CORNERS for code in CODES if (corner, code) not in band]
     missing += [(corner, code) for corner in CORNERS for code in FINE_CODES if (corner, code) not in fine]
 
@@ -101,7 +101,7 @@ def main():
         if min(steps) <= 0:
             failures.append(f"{corner}: frequency does not fall with every code")
 
-    lines += ["", "Fine range at band codes 0, 16 and 31 (tune_fine):", "",
+    lines += ["", "Fine range at band codes 0, 16 and 31 (tune_fine_code):", "",
               "| Corner | Code | Span | Largest step | Largest over average step | Linearity | Gain ratio |",
               "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:

@@ -33,7 +33,7 @@ First review
      - serious
      - 32 band taps, one ladder step (VDD/68) apart, over the coarse bus range.
      - ``make bands`` (runs/bands.md), the ``bandcal`` rows
-     - band step and reach in runs/bands.md; the ``bandcal`` rows are not built (band calibration)
+     - band step and reach in runs/bands.md; the ``bandcal`` rows are met at every corner on the extracted core, at codes 17, 24 and 8 (runs/bandcal.md)
    * - 4
      - The model has no band input.
      - serious
@@ -119,7 +119,7 @@ Second review
      - serious
      - Run ``tune_fine`` at the code that the search picks at each corner and keep code 16 as a record.
      - ``tune_fine`` at the searched code
-     - not built (needs the band search)
+     - built; at slow (code 24) the largest fine gain is 469.5 MHz/V against 450 (runs/bandcal.md), listed as pending
    * - 5
      - No bench or CPU time is planned for the extracted core.
      - serious

@@ -1,0 +1,194 @@
+import math
+import re
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from sahwo import WaveformError
+
+FINE_VOLTS = (0.1, 0.3, 0.5, 0.8, 1.1)     # fine-range fit points, VTUNE
+FIT_CODE = 16                              # band code of the fine-range fit points
+TAP_CODES = (0, 16, 31)                    # wide fit points sit on these taps, between 0.1 and 1.1 V
+VTUNE_RANGE = (0.1, 1.1)
+TANK_Q = 15                                # the line's section Q at 24 GHz
+OVERDRIVE = 2                              # negative conductance over the tank's loss
+V_SAT = 0.3                                # tanh knee, V differential
+SETTLE_HZ = 1e6
+TAPS = 32
+THRESHOLD_HZ = 23.994e9                    # band search: 24.00 GHz less the count's worst error
+
+
+# NETLIST
+def line_inductance(netlist_text):
+    """Differential inductance of the whole line from the lsec parameter of sahwo_line."""
+    body = re.search(r"^\.subckt\s+sahwo_line\b(.*?)^\.ends", netlist_text, flags=re.M | re.S | re.I)
+    if not body:
+        raise WaveformError("no subcircuit sahwo_line in the netlist")
+    match = re.search(r"^\.param\s+lsec\s*=\s*([0-9.]+(?:e[-+]?\d+)?)\s*([pnf]?)", body.group(1), flags=re.M | re.I)
+    if not match:
+        raise WaveformError("sahwo_line has no lsec parameter")
+    scale = {"": 1.0, "p": 1e-12, "n": 1e-9, "f": 1e-15}[match.group(2).lower()]
+    lsec = float(match.group(1)) * scale
+    sections = len(re.findall(r"^L[PN]\d+\s", body.group(1), flags=re.M | re.I))
+    if sections != 40:
+        raise WaveformError(f"sahwo_line has {sections} series inductors, 40 expected")
+    return sections * lsec
+
+
+def tank_inductance(line_henry):
+    # A shorted quarter-wave line looks like a parallel LC near its resonance, with L = 8 L_line / pi^2
+    return 8 * line_henry / math.pi ** 2
+
+
+# CURVES
+def capacitance(freq_hz, inductance):
+    freq = np.asarray(freq_hz, dtype=float)
+    if np.any(~np.isfinite(freq)) or np.any(freq <= 0):
+        raise WaveformError(f"frequencies must be positive and finite, got {freq}")
+    return 1 / ((2 * np.pi * freq) ** 2 * inductance)
+
+
+def frequency_of(capacitance_f, inductance):
+    return 1 / (2 * np.pi * np.sqrt(inductance * np.asarray(capacitance_f, dtype=float)))
+
+
+def interpolate(x, volts, farads):
+    # Linear, clamped at the ends, as the model does
+    return np.interp(x, volts, farads)
+
+
+def check_taps(taps):
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (TAPS,) or not np.all(np.isfinite(taps)):
+        raise WaveformError(f"{TAPS} finite band taps expected, got {taps.size}")
+    if np.any(np.diff(taps) <= 0):
+        raise WaveformError("band taps must rise with the code")
+    if taps[0] <= VTUNE_RANGE[0] or taps[-1] >= VTUNE_RANGE[1]:
+        raise WaveformError(f"band taps {taps[0]:.3f} to {taps[-1]:.3f} V leave {VTUNE_RANGE} V")
+    return taps
+
+
+def wide_volts(taps):
+    taps = check_taps(taps)
+    return tuple(sorted({VTUNE_RANGE[0], VTUNE_RANGE[1], *(round(float(taps[code]), 6) for code in TAP_CODES)}))
+
+
+def fit(wide, fine, taps, inductance):
+    """Curves from the wide points {VTUNE: Hz} and the fine points at FIT_CODE {VTUNE: Hz}.
+
+    The gauge puts C_coarse at 0 at the lowest wide point and C_0 at the wide range's capacitance there.
+    """
+    taps = check_taps(taps)
+    wide_v = np.array(wide_volts(taps))
+    fine_v = np.array(FINE_VOLTS)
+    for name, points, volts in (("wide", wide, wide_v), ("fine", fine, fine_v)):
+        given = np.array(sorted(points))
+        if given.size != volts.size or np.any(np.abs(given - volts) > 1e-6):
+            raise WaveformError(f"{name} fit points at {list(given)} V, expected {list(volts)} V")
+    wide_c = capacitance([wide[v] for v in sorted(wide)], inductance)
+    fine_c = capacitance([fine[v] for v in sorted(fine)], inductance)
+
+    c0 = float(wide_c[0])
+    coarse = wide_c - interpolate(wide_v, fine_v, fine_c) + fine_c[0] - wide_c[0]
+    tap_fit = float(taps[FIT_CODE])
+    fine_curve = fine_c - c0 - interpolate(tap_fit, wide_v, coarse)
+    for name, farads in (("fine", fine_curve), ("coarse", coarse)):
+        if np.any(np.diff(farads) <= 0):
+            raise WaveformError(f"C_{name} does not rise with its voltage: {farads}")
+    if c0 + fine_curve.min() + coarse.min() <= 0:
+        raise WaveformError("fitted capacitance is not positive")
+    return {
+        "inductance_h": float(inductance),
+        "c0_f": c0,
+        "fine": {"volts": [float(v) for v in fine_v], "farads": [float(c) for c in fine_curve]},
+        "coarse": {"volts": [float(v) for v in wide_v], "farads": [float(c) for c in coarse]},
+        "band_taps_v": [float(v) for v in taps],
+    }
+
+
+def model_frequency(curves, vtune, coarse_v):
+    c = (curves["c0_f"] + interpolate(vtune, curves["fine"]["volts"], curves["fine"]["farads"])
+         + interpolate(coarse_v, curves["coarse"]["volts"], curves["coarse"]["farads"]))
+    return frequency_of(c, curves["inductance_h"])
+
+
+def settle_time(curves, tau, start_v=VTUNE_RANGE[1], vtune=VTUNE_RANGE[1], within_hz=SETTLE_HZ):
+    """Time for the frequency to come within within_hz of its end after the bus steps from start_v
+    to the farthest band tap through its filter, with VTUNE held."""
+    taps = np.asarray(curves["band_taps_v"])
+    end_v = float(taps[np.argmax(np.abs(taps - start_v))])
+    final = model_frequency(curves, vtune, end_v)
+    time = np.linspace(0, 30 * tau, 30001)
+    bus = end_v + (start_v - end_v) * np.exp(-time / tau)
+    outside = np.flatnonzero(np.abs(model_frequency(curves, vtune, bus) - final) > within_hz)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == time.size - 1:
+        raise WaveformError("frequency does not settle within 30 time constants")
+    return float(time[outside[-1] + 1])
+
+
+def searched_code(top_hz):
+    """The band search's code: the smallest whose frequency at VTUNE 1.1 V is at or below the
+    threshold, found one bit at a time from the most significant."""
+    top = np.asarray(top_hz, dtype=float)
+    if top.shape != (TAPS,) or not np.all(np.isfinite(top)):
+        raise WaveformError(f"{TAPS} finite frequencies expected, got {top.size}")
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if top[code + bit - 1] > THRESHOLD_HZ:
+            code += bit
+    return code
+
+
+# COARSE-BUS TIME CONSTANT
+def bus_time_constant(time, bus, step_time):
+    """Time constant of a single-pole settling of the bus after a step at step_time."""
+    time = np.asarray(time, dtype=float)
+    bus = np.asarray(bus, dtype=float)
+    after = time > step_time
+    if time.size < 16 or np.count_nonzero(after) < 16:
+        raise WaveformError("too few points after the bus step")
+    t, v = time[after] - step_time, bus[after]
+    start, end = float(bus[time <= step_time][-1]) if np.any(time <= step_time) else v[0], float(v[-1])
+    swing = end - start
+    if abs(swing) < 1e-3:
+        raise WaveformError(f"the bus moved by {swing * 1e3:.3g} mV, no step to fit")
+
+    # Start from the 1/e crossing, then fit the whole settling
+    crossed = np.flatnonzero(np.abs(v - end) <= abs(swing) / math.e)
+    if crossed.size == 0:
+        raise WaveformError("the bus never settles to 1/e of its step")
+    guess = max(float(t[crossed[0]]), 1e-12)
+    if guess > t[-1] / 3:
+        raise WaveformError(f"run ends {t[-1] / guess:.2g} time constants after the step, at least 3 needed")
+
+    def settling(x, final, initial, tau):
+        return final + (initial - final) * np.exp(-x / tau)
+
+    (final, initial, tau), _ = curve_fit(settling, t, v, p0=(end, start, guess), maxfev=4000)
+    residual = np.max(np.abs(settling(t, final, initial, tau) - v))
+    if not (tau > 0 and residual < 0.02 * abs(swing)):
+        raise WaveformError(f"bus step is not a single-pole settling (residual {residual * 1e3:.3g} mV)")
+    return float(tau)
+
+
+# MODEL CARD
+def model_card(name, curves):
+    inductance = curves["inductance_h"]
+    r_tank = TANK_Q * 2 * math.pi * 24e9 * inductance
+    params = {"inductance": inductance, "c0": curves["c0_f"], "r_tank": r_tank,
+              "g_neg": OVERDRIVE / r_tank, "v_sat": V_SAT, "bus_tau": curves["bus_tau_s"]}
+    for table in ("fine", "coarse"):
+        if len(curves[table]["volts"]) != 5:
+            raise WaveformError(f"the model takes five {table} points, the curve has {len(curves[table]['volts'])}")
+        for index, (volts, farads) in enumerate(zip(curves[table]["volts"], curves[table]["farads"])):
+            params[f"{table}_v{index}"] = volts
+            params[f"{table}_c{index}"] = farads
+    for code, volts in enumerate(check_taps(curves["band_taps_v"])):
+        params[f"tap{code}"] = volts
+    lines = [f".model {name} sahwo_vco"]
+    items = [f"{key}={value:.9g}" for key, value in params.items()]
+    for first in range(0, len(items), 6):
+        lines.append("+ " + " ".join(items[first:first + 6]))
+    return "\n".join(lines) + "\n"

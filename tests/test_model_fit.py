@@ -1,0 +1,224 @@
+import math
+import shutil
+import sys
+
+import numpy as np
+import pytest
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "bench"))
+import model  # noqa: E402
+import model_fit  # noqa: E402
+from sahwo import WaveformError  # noqa: E402
+
+TAPS = list(np.round(0.34 + 0.0138 * np.arange(32), 6))
+L_TANK = 148e-12
+C0 = 260e-15
+
+
+def fine_truth(volts):
+    return 9e-15 * (np.asarray(volts) - 0.1)
+
+
+def coarse_truth(volts):
+    # Unequal slopes on each side of tap 16 with corners on the wide fit points, so linear tables are exact
+    volts = np.asarray(volts, dtype=float)
+    return np.interp(volts, model_fit.wide_volts(TAPS), [0, 9e-15, 20e-15, 32e-15, 50e-15])
+
+
+def truth(vtune, coarse):
+    return model_fit.frequency_of(C0 + fine_truth(vtune) + coarse_truth(coarse), L_TANK)
+
+
+def points():
+    wide = {v: float(truth(v, v)) for v in model_fit.wide_volts(TAPS)}
+    fine = {v: float(truth(v, TAPS[model_fit.FIT_CODE])) for v in model_fit.FINE_VOLTS}
+    return wide, fine
+
+
+# NETLIST
+LINE = """.subckt sahwo_line VDD VSS P0 N0
+.param lsec = 4.57p              ; per conductor
+""" + "".join(f"LP{k} a b {{lsec}}\nLN{k} c d {{lsec}}\n" for k in range(20)) + ".ends sahwo_line\n"
+
+
+def test_line_inductance_is_both_conductors():
+    assert model_fit.line_inductance(LINE) == pytest.approx(182.8e-12, rel=1e-9)
+    assert model_fit.tank_inductance(182.8e-12) == pytest.approx(8 * 182.8e-12 / math.pi ** 2)
+
+
+@pytest.mark.parametrize("text, message", [
+    (LINE.replace("sahwo_line", "other_line"), "no subcircuit sahwo_line"),
+    (LINE.replace(".param lsec = 4.57p", ".param lseg = 4.57p"), "no lsec parameter"),
+    (LINE.replace("LN19 c d {lsec}\n", ""), "39 series inductors"),
+])
+def test_line_inductance_garbled(text, message):
+    with pytest.raises(WaveformError, match=message):
+        model_fit.line_inductance(text)
+
+
+# FIT
+def test_fit_reproduces_a_known_tank():
+    wide, fine = points()
+    curves = model_fit.fit(wide, fine, TAPS, L_TANK)
+    assert curves["c0_f"] == pytest.approx(C0, rel=1e-9)
+    assert curves["coarse"]["farads"][0] == 0
+    for volts in (0.2, 0.6, 1.0):
+        assert model_fit.model_frequency(curves, volts, volts) == pytest.approx(truth(volts, volts), rel=1e-9)
+        for code in (0, 16, 31):
+            assert model_fit.model_frequency(curves, volts, TAPS[code]) == pytest.approx(
+                truth(volts, TAPS[code]), rel=1e-9)
+
+
+def test_fit_tells_fine_from_coarse():
+    # A fine range at code 16 must not move code 0, so a fit that swapped the curves would miss it by far
+    wide, fine = points()
+    curves = model_fit.fit(wide, fine, TAPS, L_TANK)
+    step = model_fit.model_frequency(curves, 0.6, TAPS[0]) - model_fit.model_frequency(curves, 0.6, TAPS[16])
+    assert step == pytest.approx(truth(0.6, TAPS[0]) - truth(0.6, TAPS[16]), rel=1e-6)
+    assert step > 400e6
+
+
+def test_fit_needs_every_point():
+    wide, fine = points()
+    del fine[0.5]
+    with pytest.raises(WaveformError, match="fine fit points"):
+        model_fit.fit(wide, fine, TAPS, L_TANK)
+
+
+@pytest.mark.parametrize("bad", [math.nan, -24e9, 0.0])
+def test_fit_refuses_bad_frequencies(bad):
+    wide, fine = points()
+    wide[0.1] = bad
+    with pytest.raises(WaveformError):
+        model_fit.fit(wide, fine, TAPS, L_TANK)
+
+
+def test_fit_refuses_a_rising_frequency():
+    wide, fine = points()
+    fine[1.1], fine[0.8] = fine[0.8], fine[1.1]
+    with pytest.raises(WaveformError, match="does not rise"):
+        model_fit.fit(wide, fine, TAPS, L_TANK)
+
+
+@pytest.mark.parametrize("taps, message", [
+    (TAPS[:31], "32 finite band taps"),
+    (TAPS[:16] + TAPS[16:][::-1], "rise with the code"),
+    ([v - 0.3 for v in TAPS], "leave"),
+])
+def test_taps_garbled(taps, message):
+    with pytest.raises(WaveformError, match=message):
+        model_fit.check_taps(taps)
+
+
+# SETTLING
+def test_settle_time_known_answer():
+    wide, fine = points()
+    curves = model_fit.fit(wide, fine, TAPS, L_TANK)
+    tau = 30e-6
+    final = model_fit.model_frequency(curves, 1.1, TAPS[0])
+    # The frequency is monotonic in the bus, so bisect for the bus voltage 1 MHz away from the end
+    low, high = TAPS[0], 1.1
+    for _ in range(80):
+        middle = (low + high) / 2
+        if abs(model_fit.model_frequency(curves, 1.1, middle) - final) > 1e6:
+            high = middle
+        else:
+            low = middle
+    expected = tau * math.log((1.1 - TAPS[0]) / (low - TAPS[0]))
+    assert model_fit.settle_time(curves, tau) == pytest.approx(expected, abs=2e-3 * tau)
+    assert 5 * tau < expected < 9 * tau
+
+
+def exponential(tau, start, end, stop=400e-6, step_time=1e-6):
+    time = np.linspace(0, stop, 2001)
+    bus = np.where(time <= step_time, start, end + (start - end) * np.exp(-(time - step_time) / tau))
+    return time, bus
+
+
+@pytest.mark.parametrize("start, end", [(0.766, 0.340), (0.340, 0.766)])
+def test_bus_time_constant_both_directions(start, end):
+    time, bus = exponential(36e-6, start, end)
+    assert model_fit.bus_time_constant(time, bus, 1e-6) == pytest.approx(36e-6, rel=1e-3)
+
+
+def test_bus_time_constant_without_a_step():
+    time, bus = exponential(36e-6, 0.5, 0.5)
+    with pytest.raises(WaveformError, match="no step"):
+        model_fit.bus_time_constant(time, bus, 1e-6)
+
+
+def test_bus_time_constant_run_too_short():
+    time, bus = exponential(36e-6, 0.766, 0.340, stop=60e-6)
+    with pytest.raises(WaveformError, match="time constants after the step"):
+        model_fit.bus_time_constant(time, bus, 1e-6)
+
+
+def test_bus_time_constant_not_single_pole():
+    time, bus = exponential(36e-6, 0.766, 0.340)
+    bus = bus + 0.05 * np.sin(2 * np.pi * time / 50e-6) * (time > 1e-6)
+    with pytest.raises(WaveformError, match="single-pole"):
+        model_fit.bus_time_constant(time, bus, 1e-6)
+
+
+# BENCH FILES
+def test_read_taps(tmp_path):
+    path = tmp_path / "taps.txt"
+    path.write_text("".join(f"tap {code} {v}\n" for code, v in enumerate(TAPS)) + "bus 0.56\n")
+    taps, bus = model.read_taps(path)
+    assert taps == TAPS and bus == 0.56
+
+
+@pytest.mark.parametrize("text, message", [
+    ("".join(f"tap {code} {v}\n" for code, v in enumerate(TAPS[:31])) + "bus 0.56\n", "31 taps"),
+    ("tap 0 0.34 V\n", "unexpected line"),
+    ("", "0 taps"),
+])
+def test_read_taps_garbled(tmp_path, text, message):
+    path = tmp_path / "taps.txt"
+    path.write_text(text)
+    with pytest.raises(WaveformError, match=message):
+        model.read_taps(path)
+
+
+def test_read_taps_missing(tmp_path):
+    with pytest.raises(WaveformError, match="not written"):
+        model.read_taps(tmp_path / "taps.txt")
+
+
+# THE VERILOG-A MODEL ITSELF
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    if not (shutil.which("openvaf") and shutil.which("ngspice")):
+        pytest.fail("openvaf and ngspice are needed to test the model")
+    return model.compile_model(tmp_path_factory.mktemp("osdi"))
+
+
+def test_model_tank_frequency(osdi, tmp_path):
+    wide, fine = points()
+    curves = model_fit.fit(wide, fine, TAPS, L_TANK)
+    curves["bus_tau_s"] = 30e-6
+    compare = [("wide", 1, 0, 0.6), ("code00", 0, 0, 1.0), ("code31", 0, 31, 0.2)]
+    model.ngspice(tmp_path, "model.sp", model.model_deck(osdi, model_fit.model_card("vco", curves), compare))
+    for name, wide_range, code, volts in compare:
+        expected = truth(volts, volts if wide_range else TAPS[code])
+        measured = model.point_frequency(tmp_path, f"model_{name}", "v(p)", "v(n)")
+        assert measured == pytest.approx(expected, rel=2e-4), name
+
+
+# BAND SEARCH
+@pytest.mark.parametrize("crossing", [0, 1, 16, 17, 30, 31])
+def test_searched_code_finds_the_first_code_at_or_below(crossing):
+    top = 24.5e9 - 30e6 * (np.arange(32) - crossing) - 24.5e9 + model_fit.THRESHOLD_HZ - 1e3
+    assert top[crossing] <= model_fit.THRESHOLD_HZ < (top[crossing - 1] if crossing else math.inf)
+    assert model_fit.searched_code(top) == min(crossing, 31)
+
+
+def test_searched_code_when_no_code_reaches():
+    assert model_fit.searched_code(np.full(32, 24.2e9)) == 31
+    assert model_fit.searched_code(np.full(32, 23.5e9)) == 0
+
+
+def test_searched_code_garbled():
+    with pytest.raises(WaveformError):
+        model_fit.searched_code([24e9] * 31)

@@ -36,7 +36,8 @@ Every figure below comes from the sign-off run runs/signoff-6185327.md, worst ov
 | Mismatch, 6 fixed seeds at tt | start-up 20 ns, linearity 3%, gain ratio 2.5 | 3.41 ns, 2.16% wide, 2.08% fine, ratios 1.38 and 1.40 | extracted | met |
 | Phase noise at 1 MHz, Leeson estimate (stretch) | -92 dBc/Hz | -94.6 to -93.2 dBc/Hz over the corners | extracted | stretch met |
 | Device stress (the project's own rows), VTUNE 0.1 and 1.1 V | 1.65 V | 1.55 V at worst (VSS group, fine range, tt) | extracted | met |
-| Model agreement, band calibration, logic and flow rows | | | | not built |
+| Model against transistors, VTUNE 0.2, 0.6 and 1.0 V, wide and fine at codes 0, 16 and 31 | 0.5% | 0.106% at tt, 0.126% at slow, 0.092% at fast (`signoff sim`, doc/model.md) | model and extracted | met |
+| Band calibration, logic and flow rows | | | | not built |
 
 The phase-noise figure is an estimate, not a periodic noise analysis: the device noise factor comes from `.noise` at the operating point, the tank's Q and resistance from the passive tank's noise peak, and the bias-resistor, ladder-offset and coarse-bus terms from `.noise` at 1 MHz times the measured tuning gains. The pnoise bench prints each term; in runs/signoff-6185327.md they are at tt -111.3 (devices), -97.4 (bias resistors), -97.4 (ladder offsets) and -112.5 dBc/Hz (coarse bus), -94.3 dBc/Hz in all, against an aim of -100 dBc/Hz that is not reached; the coarse-bus term is -112.9 at slow and -110.9 at fast.
 
@@ -61,7 +62,7 @@ Both targets first use pip to install the packages in `requirements.txt` and the
 
 `.ci/run` installs the Python packages and runs `make tests`. In a fresh clone of commit 6185327 beside the shared lock, with an empty HOME, it took 2023 s (34 min) of wall time and 215 CPU-minutes on this machine's 8 cores while other jobs started on the same machine, ending in SIGNOFF OPEN for both configurations with every open item on the pending list (runs/signoff-6185327.md). CI aims at 30 minutes, and this run was 4 minutes over it.
 
-Longer jobs are make targets whose records go to `runs/`: `make varactor` characterises every varactor group of the core against its bus at all three corners, `make bands` runs the band codes, `make crossings` the crossings of supply, temperature and the passives, and `make settling` one point against a 20 ns run. `make layout` draws the core (build/layout/sahwo_core.gds) and `make extracted` writes its extracted netlist, with each set of parallel fingers as one instance (doc/notes/extracted-core-cpu.md).
+Longer jobs are make targets whose records go to `runs/`: `make varactor` characterises every varactor group of the core against its bus at all three corners, `make bands` runs the band codes, `make crossings` the crossings of supply, temperature and the passives, and `make settling` one point against a 20 ns run. `make model-curves` fits the Verilog-A model at the three corners (model/curves, committed), and `make chirps` and `make band-codes` sweep VTUNE and every band code on the model (doc/model.md). `make layout` draws the core (build/layout/sahwo_core.gds) and `make extracted` writes its extracted netlist, with each set of parallel fingers as one instance (doc/notes/extracted-core-cpu.md).
 
 ## Layout of the repository
 
@@ -70,7 +71,10 @@ Longer jobs are make targets whose records go to `runs/`: `make varactor` charac
 | xschem/ | leaf schematics: core, bias, ladder, tune, buffer |
 | layout/ | the core's Magic Tcl script and the extracted netlist's finger merge |
 | spice/ | top level `sahwo`, the line model `sahwo_line` and the bench load `sahwo_load` |
-| bench/ | ngspice decks with their Python post scripts |
+| bench/ | ngspice decks with their Python post scripts, Icarus testbenches of the band calibration |
+| rtl/ | band-calibration logic `sahwo_bandcal` (SystemVerilog) |
+| flow/ | the stock OpenROAD flow's configuration, SDC and figures script for `sahwo_bandcal` |
+| model/ | Verilog-A model `sahwo_vco.va` and its fitted curves, written by `make model-curves` |
 | sahwo/ | measurement package (frequency, swing, power, tuning figures, start-up) |
 | tests/ | pytest for the measurement package, planted faults |
 | signoff/ | sign-off configuration, the copy of the locked limits, pending list |

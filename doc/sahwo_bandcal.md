@@ -1,0 +1,86 @@
+# sahwo_bandcal
+
+`sahwo_bandcal` places the fine range of the Sahwo VCO over 24.00 to 24.25 GHz. It counts LO_DIV (the LO divided by 64 in the chip's divider) over a gate timed by CLK_REF and searches the 5-bit band code one bit at a time, while it holds the macro in the fine range with EN high and asks the loop filter to hold VTUNE at 1.1 V. It is synthesised RTL (rtl/sahwo_bandcal.sv) and goes through the kit's stock OpenROAD flow.
+
+## Ports
+
+| Port | Direction | Clock | Function |
+|---|---|---|---|
+| CLK_REF | in | | 40 MHz reference, 50 ppm |
+| RST_N | in | async | reset, active low |
+| CAL_START | in | CLK_REF, synchronised | a rising edge starts a search while none runs |
+| EN_IN, RNG_IN | in | | EN and RNG outside a search |
+| LO_DIV | in | own | LO over 64, up to about 400 MHz |
+| BAND[4:0] | out | CLK_REF | probe code during a search, otherwise the last result (16 after reset) |
+| EN | out | | high during a search, otherwise EN_IN |
+| RNG | out | | low (fine range) during a search, otherwise RNG_IN |
+| CAL_DONE | out | CLK_REF | search ended on a good code, held until the next start |
+| CAL_ERROR | out | CLK_REF | search ended in an error, held until the next start |
+| TUNE_HOLD | out | CLK_REF | high while the search runs |
+
+## Parameters
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| GATE_CYCLES | 544 | gate of 13.6 us, 4.706 MHz of LO a count |
+| COUNT_THRESHOLD | 5098 | 24.00 GHz less one count and 50 ppm of 24 GHz (f_threshold 23.994 GHz) |
+| COUNT_LOW | 2550 | half the expected count |
+| SETTLE_CYCLES | 17123 | coarse-bus settling after a BAND or RNG change (428.1 us) |
+| DRAIN_CYCLES | 16 | longest wait for the count to come back after the gate |
+| BAND_RESET | 16 | BAND after reset |
+
+SETTLE_CYCLES is the model's bus_settle_s at the slow corner (the time for the frequency to settle within 1 MHz after a step of the coarse bus from 1.1 V to the farthest tap) in whole CLK_REF cycles, rounded up. The testbench fails if the curves ask for more.
+
+## Search
+
+A search starts on a rising edge of CAL_START. The code starts at 0, and for each bit from 16 down to 1 the macro is set to the code plus the bit less one. After the settle wait the gate is opened for 544 cycles, and when the count is above the threshold the bit is added to the code. A sixth count at the final code follows. The search ends in CAL_DONE, and BAND takes the new code, unless one of these ends it in CAL_ERROR:
+
+- any count below COUNT_LOW, or a gate that never reached the LO_DIV domain;
+- a final code of 0;
+- a recount more than one count above the threshold, or above it at code 31 with no probe below it.
+
+On an error BAND keeps its previous result. A search takes six settle waits and six gates, about 2.65 ms.
+
+## Clock crossing
+
+The counter and the gate's two-stage synchroniser run on LO_DIV, with their own reset synchroniser. The counter restarts at the first LO_DIV cycle of the gate and stops when the synchronised gate falls. A copy of the synchronised gate goes back to CLK_REF through two more stages as the acknowledge. Once the gate has closed, CLK_REF waits for the acknowledge to fall and only then takes the count, which has stopped by then, so no changing bus is sampled. An acknowledge that never rose during the gate, or never falls within DRAIN_CYCLES, reads as no count. The SDC declares the two clocks asynchronous, so the count's wires are not timed and rely on this rule.
+
+LO_DIV drives only the three gate stages, two reset stages and the 13-bit counter. Its reset is released by LO_DIV itself, which runs once the search raises EN.
+
+## Verification
+
+| Bench | Command | Checks |
+|---|---|---|
+| logic | `make logic` (bench/logic_tb.sv) | the search at tt, slow and fast on the model's curves |
+| reset | `make logic-reset` (bench/reset_tb.sv) | every output bit known during and after reset |
+| flow | `make flow` (flow/sahwo_bandcal.sh) | stock flow, per-corner slack, routing DRC and antennas |
+
+The testbench holds a behavioural VCO that follows the model's equations, f = 1 / (2 pi sqrt(L (C_0 + C_fine(VTUNE) + C_coarse(V_coarse)))), with the tables of model/curves interpolated linearly and clamped. In the fine range V_coarse relaxes to the selected tap with bus_tau_s, in the wide range it follows VTUNE, and VTUNE moves to 1.1 V with 1 us under TUNE_HOLD. LO_DIV toggles at f/64 and stops while EN is low. bench/logic_curves.py writes the curves as an include in the build folder. At each corner the bench runs:
+
+- the curves as fitted, with CLK_REF 50 ppm fast;
+- the curves shifted by half a band step, where the search must end on the reference code, with five probes and a recount;
+- starts in the wide range (CLK_REF 50 ppm slow) and with EN_IN low, each of which must end on an accepted code or in CAL_ERROR, never CAL_DONE on a wrong code;
+- a VCO at 0.45 of its frequency, and curves shifted by -1.2 and +1.2 GHz, each of which must end in CAL_ERROR.
+
+Every CAL_DONE is checked against the model at the final code: f at VTUNE 1.1 V at most 24.00 GHz and f at 0.1 V at least 24.25 GHz. Every gate opening is checked against the bench's own coarse bus: the frequency must be within 1 MHz of its settled value. An accepted code lies between the reference searches with thresholds 6 MHz either side of f_threshold. The search must end in CAL_DONE on the curves as fitted. A recount may read one count above the threshold when the final code's probe read at or below it (doc/notes/bandcal-recount-borderline.md).
+
+The flow uses CLK_REF at 25 ns and LO_DIV at 2.5 ns as asynchronous clock groups, a 5% derate (early 0.95, late 1.05) and the slow and fast Liberty corners, with inputs and outputs given 5 ns of the CLK_REF period. The figures script reads the final database, runs the router's DRC and the antenna check, then extracts and times each corner on its own.
+
+## Results
+
+| Figure | Limit | Result |
+|---|---|---|
+| logic failures | 0 | 0 |
+| logic checks | at least 16 | 44 |
+| reset unknown_outputs | 0 | 0 |
+| setup slack, slow | at least 0 | 0.435 ns (LO_DIV counter) |
+| hold slack, slow | at least 0 | 0.374 ns |
+| setup slack, fast | at least 0 | 1.587 ns |
+| hold slack, fast | at least 0 | 0.098 ns |
+| routing DRC and antenna violations | 0 | 0 |
+
+Each figure comes from the working tree on top of commit 6185327, with the model's curves as `make model-curves` wrote them (model/curves): `signoff sim signoff/sahwo.toml logic --corner tt` (90 s of CPU), `signoff sim signoff/sahwo.toml reset --corner tt` and `make flow`. Synthesis gave 408 cells (7410 um2), and the whole flow took 2 min 29 s of wall time and 3 min 31 s of user CPU with NUM_CORES = 2.
+
+On the curves as fitted the search ends on code 17 at tt, 24 at slow and 8 at fast. Code 17 at tt lies 3.5 MHz below f_threshold, and its counts of 5095 to 5097 sit one to three counts under the threshold.
+
+With the planted fault (tests/faults/bandcal_settle_dropped.patch) applied to a copy, the bench printed failures = 18 of 43 checks.
