@@ -16,8 +16,17 @@ VTUNE = np.round(np.arange(1, 12) * 0.1, 3)
 STARTUP_CASE = "tt_temp_-40_vdd_1.08"
 
 
+def figures_of(folder, bench, corner):
+    # A deck bench's figures are in its post log, a command bench's in its command log
+    for log in ("post.log", "command.log"):
+        path = os.path.join(folder, bench, corner, log)
+        if os.path.exists(path):
+            return read_figures(path)
+    raise WaveformError(f"{bench} at {corner}: no post.log or command.log in {folder}")
+
+
 def curve(folder, bench, corner):
-    figures = read_figures(os.path.join(folder, bench, corner, "post.log"))
+    figures = figures_of(folder, bench, corner)
     names = [f"f_{index:02d}_ghz" for index in range(1, 12)]
     missing = [name for name in names if name not in figures]
     if missing:

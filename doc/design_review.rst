@@ -39,7 +39,7 @@ First review
      - serious
      - C = C0 + C_fine(VTUNE) + C_coarse(V_coarse).
      - ``model_agreement``
-     - not built (model)
+     - met: 0.106, 0.126 and 0.092% at tt, slow and fast (runs/signoff-336835d.md, doc/model.md); the fault model_coarse_from_vtune, which feeds VTUNE to C_coarse in the fine range, is caught
    * - 5
      - The start-up bench is too short to judge 20 ns.
      - serious
@@ -69,7 +69,7 @@ First review
      - serious
      - CPU of one point and one start-up run recorded before the bench lengths were fixed.
      - runs/cpu.md; CI time in the README
-     - near the aim: one extracted point takes about 35 CPU-s once its fingers are merged (84 CPU-s before, doc/notes/extracted-core-cpu.md); CI took 34 min at 6185327 with other work on the machine (runs/signoff-6185327.md)
+     - not met: one extracted point takes about 35 CPU-s once its fingers are merged (84 CPU-s before, doc/notes/extracted-core-cpu.md); CI took 34 min at 6185327 with other work on the machine (runs/signoff-6185327.md) and 58 min at 336835d once the model, band search and logic benches were added (runs/signoff-336835d.md)
    * - 10
      - Varactor bias resistors trade line loading against FM noise.
      - serious
@@ -107,13 +107,13 @@ Second review
      - serious
      - The band search must force the fine range and EN while it runs, and report an error instead of done when the count is implausibly low.
      - logic bench (both cases)
-     - not built (band calibration)
+     - met: a start in the wide range and one with EN_IN low each end on an accepted code at every corner, a VCO at 0.45 of its frequency ends in CAL_ERROR (runs/signoff-336835d.md, doc/sahwo_bandcal.md)
    * - 3
      - The counter's resolution is undefined, and the trim search bypasses it.
      - serious
      - The search must use a gate of at least 13 us (5 MHz a count) and lower its threshold by the worst count error; the logic bench must check the true fine-range ends.
      - logic bench, ``bandcal`` rows
-     - not built (band calibration)
+     - met: a 13.6 us gate (4.706 MHz a count) and a threshold of 23.994 GHz; the logic bench checks the fine range's ends at the final code, and the ``bandcal`` rows are met at codes 17, 24 and 8 (runs/signoff-336835d.md)
    * - 4
      - Fine rows at band code 16 miss the span at the code the search picks, since the span scales with the cube of frequency.
      - serious
@@ -145,7 +145,7 @@ Review of the revised varactor plan
      - serious
      - The search waits until the bus has settled after every BAND or RNG change, and the model carries the bus RC so that the logic bench catches an early count.
      - logic bench around the model; ``bandcal`` rows
-     - not built (band calibration); the filter's time constant is about 30 us at tt and 45 us at slow (doc/notes/coarse-filter-noise.md)
+     - met: the logic waits 428 us, the settling within 1 MHz at slow from the model's fit (bus time constant 35.9 us at tt and 57.4 us at slow, doc/model.md), and the logic bench checks every gate opening against the model's bus; the planted fault that drops the wait is caught (runs/signoff-336835d.md)
    * - 13
      - The varactor gate carried 1.24 times the per-side amplitude at fast, which no coupler divider passes, so a budget from the coupler ratio gives 1.84 V.
      - serious
@@ -163,7 +163,7 @@ Review of the revised varactor plan
      - serious
      - Cut each point's cost first: the extracted core's parallel fingers are merged (404 fingers into 78 instances, the same figures to six digits).
      - CI wall time in the README; doc/notes/extracted-core-cpu.md
-     - near the aim, not met: .ci/run took 34 min and 215 CPU-minutes in a fresh clone of 6185327 with other work beside it (runs/signoff-6185327.md), against an aim of 30 min and a budget near 220 CPU-minutes
+     - not met: .ci/run took 58 min and 388 CPU-minutes in a fresh clone of 336835d (runs/signoff-336835d.md), against an aim of 30 min and a budget near 220 CPU-minutes; the model bench and its fault take about 50 CPU-minutes and the searched tune_fine about 25 more (doc/notes/ci-time.md)
    * - 16
      - A fine span of 390 MHz with a largest step 1.15 times the average gives 448.5 MHz/V, 0.3% inside the gain limit.
      - minor
@@ -239,7 +239,7 @@ Measurements changed the plan: the band taps moved from fractions of VDD to an I
      - serious
      - The logic counts again before it reports done.
      - logic bench around the model
-     - not built (band calibration); listed in signoff/pending
+     - met: the logic counts again at the final code and ends in CAL_ERROR when the recount is more than one count above the threshold; the logic bench checks a drift of one count (done) and of three counts (error) at every corner (doc/notes/bandcal-recount-borderline.md)
    * - 26
      - With 1.0 mA tails the small-signal loop gain at the corner with the least is under 3, so start-up margin rests on one figure.
      - serious

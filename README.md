@@ -12,9 +12,11 @@ Sahwo is a 24 GHz distributed standing-wave VCO hard macro on IHP SG13G2, the ch
 
 ## Results
 
+The datasheet (doc/datasheet.md) gives the pins, the results and the main curves.
+
 `sahwo_core` (the pairs, EN switches, tails and varactor groups) is drawn in Magic and passes DRC and LVS (`signoff run signoff/sahwo_core.toml`); every bench simulates its capacitance-only extraction. The line, bias, ladder, tune and buffer blocks are simulated from their schematics, with junction areas from the kit's device subcircuits.
 
-Every figure below comes from the sign-off run runs/signoff-6185327.md, worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) and, where the specification asks, over temperature and six fixed-seed mismatch samples, unless a corner is named. "Extracted" means the core's extracted netlist with the other blocks' schematics.
+Every figure below comes from the sign-off run runs/signoff-336835d.md, worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) and, where the specification asks, over temperature and six fixed-seed mismatch samples, unless a corner is named. "Extracted" means the core's extracted netlist with the other blocks' schematics.
 
 | Figure | Specification | Result | From | Status |
 |---|---|---|---|---|
@@ -24,11 +26,11 @@ Every figure below comes from the sign-off run runs/signoff-6185327.md, worst ov
 | Wide linearity, nine points 0.2 to 1.0 V | 3% of span | 1.87% at tt, 2.18% at slow | extracted | met |
 | Wide gain ratio | 2.5 (stretch 1.8) | 1.26 to 1.45 | extracted | met (stretch met) |
 | Wide monotonic, smallest step gain | 1 MHz/V | 1643 MHz/V | extracted | met |
-| Fine span, band code 16 | 300 MHz | 339 to 368 MHz | extracted | met |
-| Fine largest gain | 450 MHz/V | 400 at tt, 403 at fast, 443 at slow (MHz/V) | extracted | met |
-| Fine linearity | 3% of span | 1.26% to 2.55% (slow) | extracted | met |
-| Fine gain ratio | 2.5 (stretch 1.8) | 1.32 to 1.45 | extracted | met (stretch met) |
-| Fine monotonic, smallest step gain | 1 MHz/V | 250 MHz/V | extracted | met |
+| Fine span at the searched code (17, 24 and 8 at tt, slow and fast) | 300 MHz | 346 to 369 MHz | extracted | met |
+| Fine largest gain | 450 MHz/V | 406 at tt, 376 at fast, 470 at slow (MHz/V) | extracted | not met at slow |
+| Fine linearity | 3% of span | 0.87% to 2.48% (slow) | extracted | met |
+| Fine gain ratio | 2.5 (stretch 1.8) | 1.16 to 1.49 | extracted | met (stretch met) |
+| Fine monotonic, smallest step gain | 1 MHz/V | 241 MHz/V | extracted | met |
 | Start-up, EN to 90%, 1.08 V, -40 and 85 C | 20 ns, 3 of 3 edges | 8.65 ns worst, 3 of 3 edges | extracted | met |
 | Mode after a third-mode start | 20 to 30 GHz | 23.83 to 24.39 GHz | extracted | met |
 | Swing into the load, -40 and 85 C | 400 mVpp differential | 688 mVpp worst | extracted | met |
@@ -36,8 +38,11 @@ Every figure below comes from the sign-off run runs/signoff-6185327.md, worst ov
 | Mismatch, 6 fixed seeds at tt | start-up 20 ns, linearity 3%, gain ratio 2.5 | 3.41 ns, 2.16% wide, 2.08% fine, ratios 1.38 and 1.40 | extracted | met |
 | Phase noise at 1 MHz, Leeson estimate (stretch) | -92 dBc/Hz | -94.6 to -93.2 dBc/Hz over the corners | extracted | stretch met |
 | Device stress (the project's own rows), VTUNE 0.1 and 1.1 V | 1.65 V | 1.55 V at worst (VSS group, fine range, tt) | extracted | met |
-| Model against transistors, VTUNE 0.2, 0.6 and 1.0 V, wide and fine at codes 0, 16 and 31 | 0.5% | 0.106% at tt, 0.126% at slow, 0.092% at fast (`signoff sim`, doc/model.md) | model and extracted | met |
-| Band calibration, logic and flow rows | | | | not built |
+| Model against transistors, VTUNE 0.2, 0.6 and 1.0 V, wide and fine at codes 0, 16 and 31 | 0.5% | 0.106% at tt, 0.126% at slow, 0.092% at fast (doc/model.md) | model and extracted | met |
+| Band search on transistors, fine range at the code found | bottom 24.00 GHz at most, top 24.25 GHz at least | 23.984 to 23.994 GHz, 24.339 to 24.353 GHz | extracted | met |
+| Band-calibration logic bench around the model's curves | 0 failures, 16 checks | 0 failures, 50 checks | RTL | met |
+| Reset test in Icarus | no unknown output | 0 | RTL | met |
+| Stock OpenROAD flow, slack at slow and fast with a 5% derate, violations | 0 ns, 0 | setup 0.439 and 1.586 ns, hold 0.353 and 0.089 ns at slow and fast, 0 violations | routed logic | met |
 
 The phase-noise figure is an estimate, not a periodic noise analysis: the device noise factor comes from `.noise` at the operating point, the tank's Q and resistance from the passive tank's noise peak, and the bias-resistor, ladder-offset and coarse-bus terms from `.noise` at 1 MHz times the measured tuning gains. The pnoise bench prints each term; in runs/signoff-6185327.md they are at tt -111.3 (devices), -97.4 (bias resistors), -97.4 (ladder offsets) and -112.5 dBc/Hz (coarse bus), -94.3 dBc/Hz in all, against an aim of -100 dBc/Hz that is not reached; the coarse-bus term is -112.9 at slow and -110.9 at fast.
 
@@ -60,7 +65,7 @@ make tests     # pytest, the pending list, then signoff run on every configurati
 
 Both targets first use pip to install the packages in `requirements.txt` and the measurement package `sahwo` (editable) into the `python3` on the path, so a fresh virtual environment is enough. The bench scripts and tests then import `sahwo` from the working tree. The installed package follows the clone that last ran a target, so run `make install` in a clone before calling `signoff sim` there by hand.
 
-`.ci/run` installs the Python packages and runs `make tests`. In a fresh clone of commit 6185327 beside the shared lock, with an empty HOME, it took 2023 s (34 min) of wall time and 215 CPU-minutes on this machine's 8 cores while other jobs started on the same machine, ending in SIGNOFF OPEN for both configurations with every open item on the pending list (runs/signoff-6185327.md). CI aims at 30 minutes, and this run was 4 minutes over it.
+`.ci/run` installs the Python packages and the tools' check, and runs `make tests`. In a fresh clone of commit 336835d beside the shared lock, with an empty HOME, it took 3508 s (58 min) of wall time and 388 CPU-minutes on this machine's 8 cores, ending in SIGNOFF OPEN for both configurations with every open item on the pending list (runs/signoff-336835d.md). The spec check took 2648 s and the three faults 726 s, of which the model's fault reruns the model bench at every corner. CI aims at 30 minutes and is 28 minutes over it, an unmet aim on the pending list.
 
 Longer jobs are make targets whose records go to `runs/`: `make varactor` characterises every varactor group of the core against its bus at all three corners, `make bands` runs the band codes, `make crossings` the crossings of supply, temperature and the passives, and `make settling` one point against a 20 ns run. `make model-curves` fits the Verilog-A model at the three corners (model/curves, committed), and `make chirps` and `make band-codes` sweep VTUNE and every band code on the model (doc/model.md). `make layout` draws the core (build/layout/sahwo_core.gds) and `make extracted` writes its extracted netlist, with each set of parallel fingers as one instance (doc/notes/extracted-core-cpu.md).
 

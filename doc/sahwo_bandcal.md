@@ -71,16 +71,16 @@ The flow uses CLK_REF at 25 ns and LO_DIV at 2.5 ns as asynchronous clock groups
 | Figure | Limit | Result |
 |---|---|---|
 | logic failures | 0 | 0 |
-| logic checks | at least 16 | 44 |
+| logic checks | at least 16 | 50 |
 | reset unknown_outputs | 0 | 0 |
-| setup slack, slow | at least 0 | 0.435 ns (LO_DIV counter) |
-| hold slack, slow | at least 0 | 0.374 ns |
-| setup slack, fast | at least 0 | 1.587 ns |
-| hold slack, fast | at least 0 | 0.098 ns |
+| setup slack, slow | at least 0 | 0.439 ns (LO_DIV counter) |
+| hold slack, slow | at least 0 | 0.353 ns |
+| setup slack, fast | at least 0 | 1.586 ns |
+| hold slack, fast | at least 0 | 0.089 ns |
 | routing DRC and antenna violations | 0 | 0 |
 
-Each figure comes from the working tree on top of commit 6185327, with the model's curves as `make model-curves` wrote them (model/curves): `signoff sim signoff/sahwo.toml logic --corner tt` (90 s of CPU), `signoff sim signoff/sahwo.toml reset --corner tt` and `make flow`. Synthesis gave 408 cells (7410 um2), and the whole flow took 2 min 29 s of wall time and 3 min 31 s of user CPU with NUM_CORES = 2.
+Each figure comes from the sign-off run runs/signoff-336835d.md (the logic, reset and flow benches of `signoff run signoff/sahwo.toml`). An earlier `make flow` on the first cut of the logic gave 408 cells (7410 um2) and took 2 min 29 s of wall time and 3 min 31 s of user CPU with NUM_CORES = 2.
 
 On the curves as fitted the search ends on code 17 at tt, 24 at slow and 8 at fast. Code 17 at tt lies 3.5 MHz below f_threshold, and its counts of 5095 to 5097 sit one to three counts under the threshold.
 
-With the planted fault (tests/faults/bandcal_settle_dropped.patch) applied to a copy, the bench printed failures = 18 of 43 checks.
+With the planted fault (tests/faults/bandcal_settle_dropped.patch) applied to a copy, the logic bench printed failures = 22 in the fault check of the sign-off run runs/signoff-336835d.md.

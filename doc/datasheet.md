@@ -1,0 +1,86 @@
+# Sahwo datasheet
+
+Sahwo is a 24 GHz distributed standing-wave VCO hard macro on IHP SG13G2, made as the chirp LO of an FMCW radar chip. A quarter-wave differential slow-wave line is shorted to VDD at its far end and left open at the end that drives the buffer. Four cross-coupled nMOS pairs along the line cancel its loss. Inversion-mode varactor groups, coupled to the line through MIM capacitors and biased at staggered offsets from a resistor ladder, tune it so that their capacitance steps add up to a nearly straight frequency curve. Frequency falls as VTUNE rises.
+
+The macro has two tuning ranges. In the wide range every group follows VTUNE. In the fine range the coarse groups are held at one of 32 band taps through an RC filter, and only the fine groups follow VTUNE. A separate synthesised block, `sahwo_bandcal`, counts the divided LO against the reference clock and picks the band code that places the fine range over 24.00 to 24.25 GHz.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | line short and every block |
+| IREF | in | 100 uA sunk | bias mirror reference |
+| VTUNE | in | 0.1 to 1.1 V | tuning voltage from the loop filter (2 kohm source), gates only |
+| EN | in | CMOS | high: tails and buffer on; bias and ladder stay on when low |
+| RNG | in | CMOS | high: wide range, low: fine range |
+| BAND[4:0] | in | CMOS | band tap in the fine range; a higher code lowers the frequency |
+| LOP, LON | out | at least 400 mVpp differential | into the mixer LO port and the divide-by-2 input |
+
+| `sahwo_bandcal` port | Direction | Function |
+|---|---|---|
+| CLK_REF | in | 40 MHz reference, 50 ppm |
+| RST_N | in | asynchronous reset, active low |
+| CAL_START | in | a rising edge starts a search |
+| EN_IN, RNG_IN | in | EN and RNG outside a search |
+| LO_DIV | in | LO divided by 64 in the chip's divider |
+| BAND[4:0], EN, RNG | out | to the macro |
+| CAL_DONE, CAL_ERROR | out | result of the last search |
+| TUNE_HOLD | out | asks the loop filter to hold VTUNE at 1.1 V during a search |
+
+## Operation
+
+In normal operation the chirp is swept by VTUNE in the fine range, at the band code that the calibration found. The wide range serves bring-up and wide chirps.
+
+A search holds VTUNE at 1.1 V (the fine range's lowest frequency), forces the fine range and EN, and finds one bit at a time the smallest code whose frequency is at or below 23.994 GHz, which is 24.00 GHz less the count's worst error (one count of 4.706 MHz over the 13.6 us gate plus 50 ppm of the reference). After every BAND or RNG change it waits 428 us, the time the filtered coarse bus needs at the slow corner to settle within 1 MHz, before it opens the gate. It counts again at the final code before it reports done, and it reports CAL_ERROR when a count is below half the expected one, when no code above the threshold was seen, or when code 31 is still above it. A whole search takes about 2.65 ms. doc/sahwo_bandcal.md describes the logic.
+
+## Results
+
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). "Extracted" means the drawn core's capacitance-only extraction with the line, bias, ladder, tune and buffer blocks as schematics. The model is the Verilog-A model fitted at the same corner (doc/model.md). Figures come from the sign-off run runs/signoff-336835d.md unless another run is named.
+
+| Figure | Specification | Result | From |
+|---|---|---|---|
+| Frequency at VTUNE 0.6 V, wide range, tt | 23.75 to 24.35 GHz | 24.11 GHz | extracted |
+| Wide range over 0.1 to 1.1 V | contains 23.75 to 24.35 GHz, span at least 1.6 GHz | span 2.33 GHz or more | extracted |
+| Wide linearity, nine points 0.2 to 1.0 V | at most 3% of span | 2.18% at worst | extracted |
+| Wide gain ratio | at most 2.5 (stretch 1.8) | 1.45 at worst | extracted |
+| Fine span at the searched code | at least 300 MHz | 346 to 369 MHz | extracted |
+| Fine largest gain | below 450 MHz/V | 406 at tt, 376 at fast, 470 at slow (MHz/V) | extracted |
+| Fine linearity | at most 3% of span | 2.48% at worst | extracted |
+| Fine gain ratio | at most 2.5 (stretch 1.8) | 1.49 at worst | extracted |
+| Start-up, EN to 90%, 1.08 V, -40 and 85 C | within 20 ns on every edge | 8.65 ns at worst, 3 of 3 edges | extracted |
+| Swing into the load | at least 400 mVpp | 688 mVpp at worst | extracted |
+| Power, 1.2 V, 27 C, tt | at most 24 mW | 12.95 mW | extracted |
+| Phase noise at 1 MHz (Leeson estimate, stretch) | at most -92 dBc/Hz | -94.6 to -93.2 dBc/Hz | extracted |
+| Band search, fine range at the code found | bottom at most 24.00 GHz, top at least 24.25 GHz | codes 17, 24 and 8; 23.984 to 23.994 GHz and 24.339 to 24.353 GHz | extracted |
+| Model against transistors, 12 points | within 0.5% | 0.126% at worst | model and extracted |
+| Band-calibration logic bench | no failures, at least 16 checks | 0 failures, 50 checks | RTL around the model's curves |
+| Logic after reset | no unknown output | 0 | RTL in Icarus |
+| Stock OpenROAD flow, 5% derate | no negative slack, no violation | setup 0.439 ns and hold 0.353 ns at slow, setup 1.586 ns and hold 0.089 ns at fast, 0 violations | routed `sahwo_bandcal` |
+
+The fine range's largest gain at slow misses its limit at the code that the search picks there (code 24, a 47 MHz step from 0.6 to 0.7 V). It met the limit at code 16, and it is open in signoff/pending with the other unmet items.
+
+The phase-noise figure is an estimate from `.noise` at the operating point and the line's Q, not a periodic noise analysis. From it we take the usual figure of merit, FoM = L(df) - 20 log10(f0 / df) + 10 log10(P / 1 mW), with L(1 MHz) = -94.3 dBc/Hz, f0 = 24.11 GHz and P = 12.95 mW at tt. That gives -170.8 dBc/Hz, and with the wide range's 9.7% tuning range, FoM_T = FoM - 20 log10(9.7 / 10) = -170.5 dBc/Hz.
+
+## Curves
+
+The tuning, linearity and start-up plots are generated by doc/datasheet_plots.py from the folder of the sign-off run runs/signoff-336835d.md, and the chirp by `make chirps`.
+
+![Tuning curves](tuning_curves.png)
+
+The wide range at the three corners, and the fine range at the code that the search picks at each corner, on the extracted core.
+
+![Linearity error](linearity_error.png)
+
+Deviation from the least-squares line over 0.2 to 1.0 V, in % of span, for both ranges at the three corners.
+
+![Start-up](startup.png)
+
+The first EN edge at tt, 1.08 V and -40 C, from the noise floor.
+
+![Model chirp](sahwo_chirp.png)
+
+A slow chirp over each range on the model at the three corners (runs/chirps.md).
+
+![Drawn core](sahwo_core_layout.png)
+
+The drawn core: four pairs and the varactor groups along a strip, each at its line node.
