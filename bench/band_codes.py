@@ -1,12 +1,11 @@
 """The fine range of every band code on the Verilog-A model at tt, slow and fast."""
 import argparse
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import model
 import model_fit
-from chirps import CORNERS, curves_of
+from chirps import CORNERS, curves_of, write_record
 from sahwo import WaveformError
 
 ENDS = (0.1, 1.1)
@@ -84,11 +83,7 @@ def main():
             cells += [f"{high / 1e9:.3f}", f"{low / 1e9:.3f}", f"{(high - low) / 1e6:.0f}"]
         lines.append(f"| {code} | " + " | ".join(cells) + " |")
     lines += ["", f"Against the band step of at most {STEP_LIMIT_MHZ} MHz and a frequency that falls with every code:"]
-    lines += [f"- {failure}" for failure in failures or ["both hold at every corner"]]
-    Path(args.out).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    if failures:
-        sys.exit(f"band-codes: {len(failures)} failures; see {args.out}")
+    write_record(args.out, lines, failures, "both hold at every corner", "band-codes")
 
 
 if __name__ == "__main__":

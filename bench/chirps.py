@@ -90,6 +90,14 @@ def picture(path, traces):
     figure.savefig(path)
 
 
+def write_record(out, lines, failures, none_failed, label):
+    lines = lines + [f"- {failure}" for failure in failures or [none_failed]]
+    Path(out).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if failures:
+        sys.exit(f"{label}: {len(failures)} failures; see {out}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, help="record to write (Markdown)")
@@ -143,11 +151,7 @@ def main():
              "| Corner | Range | f at 0.1 V (GHz) | f at 1.1 V (GHz) | Span (MHz) | Linearity (%) | Gain ratio |",
              "|---|---|---|---|---|---|---|", *rows, "", f"Picture: {args.png}.", "",
              "Against the specification's linearity (3 %) and gain ratio (2.5):"]
-    lines += [f"- {failure}" for failure in failures or ["every chirp meets both"]]
-    Path(args.out).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    if failures:
-        sys.exit(f"chirps: {len(failures)} failures; see {args.out}")
+    write_record(args.out, lines, failures, "every chirp meets both", "chirps")
 
 
 if __name__ == "__main__":
