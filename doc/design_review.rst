@@ -27,7 +27,7 @@ First review
      - serious
      - Fine groups sized apart from the coarse ones and aimed at 315 to 370 MHz/V average.
      - ``tune_fine`` at every corner
-     - met on the extracted core: fine span 339 to 368 MHz, largest fine gain 443 MHz/V at slow (runs/signoff-6185327.md)
+     - met on the extracted core at the searched code after the fine groups were resized to 7 / 1 / 12 fingers: fine span 344 to 356 MHz, largest fine gain 439.4 MHz/V at slow (runs/fine-groups.md, doc/notes/fine-gain-at-slow.md)
    * - 3
      - A band step wider than the window the fine range must hit.
      - serious
@@ -119,7 +119,7 @@ Second review
      - serious
      - Run ``tune_fine`` at the code that the search picks at each corner and keep code 16 as a record.
      - ``tune_fine`` at the searched code
-     - built; at slow (code 24) the largest fine gain is 469.5 MHz/V against 450 (runs/bandcal.md), listed as pending
+     - met: at slow (code 24) the largest fine gain was 469.5 MHz/V against 450 (runs/bandcal.md); with the fine groups resized it is 439.4 MHz/V, and every fine row holds at codes 17, 24 and 8 and in the six mismatch samples (runs/fine-groups.md)
    * - 5
      - No bench or CPU time is planned for the extracted core.
      - serious
@@ -145,7 +145,7 @@ Review of the revised varactor plan
      - serious
      - The search waits until the bus has settled after every BAND or RNG change, and the model carries the bus RC so that the logic bench catches an early count.
      - logic bench around the model; ``bandcal`` rows
-     - met: the logic waits 428 us, the settling within 1 MHz at slow from the model's fit (bus time constant 35.9 us at tt and 57.4 us at slow, doc/model.md), and the logic bench checks every gate opening against the model's bus; the planted fault that drops the wait is caught (runs/signoff-336835d.md)
+     - met: the logic waits 450 us, which covers the 428 us settling within 1 MHz at slow from the model's fit (bus time constant 35.9 us at tt and 57.4 us at slow, doc/model.md), and the logic bench checks every gate opening against the model's bus; the planted fault that drops the wait is caught (runs/signoff-336835d.md)
    * - 13
      - The varactor gate carried 1.24 times the per-side amplitude at fast, which no coupler divider passes, so a budget from the coupler ratio gives 1.84 V.
      - serious

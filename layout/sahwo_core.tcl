@@ -11,8 +11,8 @@ set groups {
     {2  37.0 42 VC VSS}
     {4  30.1 38 VC VOB}
     {0  11.4  7 VT VSS}
-    {6  6.0  2 VT VOM}
-    {10 14.2  9 VT VOB}
+    {6   4.3  1 VT VOM}
+    {10 16.4 12 VT VOB}
 }
 
 set ports {VSS VC VT ENI VBN VOB VOM}   ;# then P_10_ to P_0_ and N_10_ to N_0_, as in the schematic

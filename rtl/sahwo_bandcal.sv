@@ -1,7 +1,7 @@
 // Band calibration of the Sahwo VCO by counting LO_DIV against CLK_REF.
 
 module sahwo_bandcal #(
-  parameter int SETTLE_CYCLES   = 17123,  // coarse bus, slow corner, step from 1.1 V to tap 0
+  parameter int SETTLE_CYCLES   = 18000,  // 450 us: coarse bus at slow, 1.1 V to tap 0, with 5% margin
   parameter int GATE_CYCLES     = 544,    // 13.6 us at 40 MHz
   parameter int COUNT_THRESHOLD = 5098,   // 23.994 GHz over the gate
   parameter int COUNT_LOW       = 2550,   // half the expected count

@@ -85,7 +85,7 @@ C {lab_pin.sym} 880 -320 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -350 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {varactor, channel on its offset} 800 -305 0 0 0.2 0.2 {}
 T {GROUP 4: fine, offset on VOM, half of VOB, line node 6} 990 -410 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1050 -350 0 0 {name=CA4[1:0] model=cap_cmim w=6.0u l=6.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 -350 0 0 {name=CA4[1:0] model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 -380 0 0 {name=l41 sig_type=std_logic lab=P[6],N[6]}
 C {lab_pin.sym} 1050 -320 0 0 {name=l42 sig_type=std_logic lab=GA4,GB4}
 T {coupler about six times the group} 990 -305 0 0 0.2 0.2 {}
@@ -93,14 +93,14 @@ C {sg13g2_pr/rppd.sym} 1170 -350 0 0 {name=RB4[1:0] w=0.5u l=80u model=rppd body
 C {lab_pin.sym} 1170 -380 0 0 {name=l43 sig_type=std_logic lab=GA4,GB4}
 C {lab_pin.sym} 1170 -320 0 0 {name=l44 sig_type=std_logic lab=VT}
 T {41 kohm from the VTUNE} 1110 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1310 -350 0 0 {name=MV4[1:0] l=0.3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1310 -350 0 0 {name=MV4[1:0] l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1330 -380 0 1 {name=l45 sig_type=std_logic lab=VOM}
 C {lab_pin.sym} 1290 -350 0 0 {name=l46 sig_type=std_logic lab=GA4,GB4}
 C {lab_pin.sym} 1330 -320 0 1 {name=l47 sig_type=std_logic lab=VOM}
 C {lab_pin.sym} 1330 -350 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {varactor, channel on its offset} 1250 -305 0 0 0.2 0.2 {}
+T {one finger: more of this step lifts the peak gain at slow} 1250 -305 0 0 0.2 0.2 {}
 T {GROUP 5: fine, offset on the VOB follower, line node 10} -360 90 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=CA5[1:0] model=cap_cmim w=14.2u l=14.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=CA5[1:0] model=cap_cmim w=16.4u l=16.4u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 120 0 0 {name=l49 sig_type=std_logic lab=P[10],N[10]}
 C {lab_pin.sym} -300 180 0 0 {name=l50 sig_type=std_logic lab=GA5,GB5}
 T {coupler about six times the group} -360 195 0 0 0.2 0.2 {}
@@ -108,9 +108,9 @@ C {sg13g2_pr/rppd.sym} -180 150 0 0 {name=RB5[1:0] w=0.5u l=80u model=rppd body=
 C {lab_pin.sym} -180 120 0 0 {name=l51 sig_type=std_logic lab=GA5,GB5}
 C {lab_pin.sym} -180 180 0 0 {name=l52 sig_type=std_logic lab=VT}
 T {41 kohm from the VTUNE} -240 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 150 0 0 {name=MV5[1:0] l=0.3u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 150 0 0 {name=MV5[1:0] l=0.3u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 120 0 1 {name=l53 sig_type=std_logic lab=VOB}
 C {lab_pin.sym} -60 150 0 0 {name=l54 sig_type=std_logic lab=GA5,GB5}
 C {lab_pin.sym} -20 180 0 1 {name=l55 sig_type=std_logic lab=VOB}
 C {lab_pin.sym} -20 150 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {varactor, channel on its offset} -100 195 0 0 0.2 0.2 {}
+T {12 fingers: its step sits above 1.1 V at slow, so it is made larger to lift the top of the range} -100 195 0 0 0.2 0.2 {}

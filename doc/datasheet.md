@@ -31,7 +31,7 @@ The macro has two tuning ranges. In the wide range every group follows VTUNE. In
 
 In normal operation the chirp is swept by VTUNE in the fine range, at the band code that the calibration found. The wide range serves bring-up and wide chirps.
 
-A search holds VTUNE at 1.1 V (the fine range's lowest frequency), forces the fine range and EN, and finds one bit at a time the smallest code whose frequency is at or below 23.994 GHz, which is 24.00 GHz less the count's worst error (one count of 4.706 MHz over the 13.6 us gate plus 50 ppm of the reference). After every BAND or RNG change it waits 428 us, the time the filtered coarse bus needs at the slow corner to settle within 1 MHz, before it opens the gate. It counts again at the final code before it reports done, and it reports CAL_ERROR when a count is below half the expected one, when no code above the threshold was seen, or when code 31 is still above it. A whole search takes about 2.65 ms. doc/sahwo_bandcal.md describes the logic.
+A search holds VTUNE at 1.1 V (the fine range's lowest frequency), forces the fine range and EN, and finds one bit at a time the smallest code whose frequency is at or below 23.994 GHz, which is 24.00 GHz less the count's worst error (one count of 4.706 MHz over the 13.6 us gate plus 50 ppm of the reference). After every BAND or RNG change it waits 450 us, which covers the 428 us the filtered coarse bus needs at the slow corner to settle within 1 MHz, before it opens the gate. It counts again at the final code before it reports done, and it reports CAL_ERROR when a count is below half the expected one, when no code above the threshold was seen, or when code 31 is still above it. A whole search takes about 2.8 ms. doc/sahwo_bandcal.md describes the logic.
 
 ## Results
 

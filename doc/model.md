@@ -69,9 +69,9 @@ The largest errors sit in the wide range between fit points, where the curve ben
 
 ![Chirps on the model](sahwo_chirp.png)
 
-Note that each curve of the model holds five points, so the chirps' linearity is that of the piecewise-linear curve through those points and not the transistors' own. In runs/chirps.md it is 2.20, 2.46 and 1.35 % in the wide range and 1.92, 2.72 and 1.40 % in the fine range at tt, slow and fast. The linearity rows stay on the transistor tune benches. The band search on the model's curves picks codes 17, 24 and 8 at tt, slow and fast (runs/band-codes.md), the same codes as the transistor runs in runs/bands.md.
+Note that each curve of the model holds five points, so the chirps' linearity is that of the piecewise-linear curve through those points and not the transistors' own. In runs/chirps.md it is 2.21, 2.35 and 1.22 % in the wide range and 1.95, 2.22 and 1.53 % in the fine range at tt, slow and fast. The linearity rows stay on the transistor tune benches. The band search on the model's simulated points picks codes 17, 24 and 7 at tt, slow and fast (runs/band-codes.md), against 17, 24 and 8 in the transistor search of tune_fine (runs/fine-groups.md). Code 7 at fast reads 23.993 GHz, 1 MHz under the threshold, and the chirps, which take each code's frequency from the curves' own equation, pick code 8 there.
 
-At VTUNE 1.1 V the model's frequency of every band code lies within 0.114 % of the transistor record runs/bands.md (96 codes and corners, 0.044 % on average, worst at slow code 6), although the fit used only the taps of codes 0, 16 and 31.
+With the first fine group sizes (7 / 2 / 9 fingers, curves fitted at commit a181c99), the model's frequency of every band code at VTUNE 1.1 V lay within 0.114 % of the transistor record runs/bands.md of the same circuit (96 codes and corners, 0.044 % on average, worst at slow code 6), although the fit used only the taps of codes 0, 16 and 31. runs/bands.md has not been run again for the present sizes.
 
 ## Planted fault
 

@@ -25,11 +25,11 @@
 | GATE_CYCLES | 544 | gate of 13.6 us, 4.706 MHz of LO a count |
 | COUNT_THRESHOLD | 5098 | 24.00 GHz less one count and 50 ppm of 24 GHz (f_threshold 23.994 GHz) |
 | COUNT_LOW | 2550 | half the expected count |
-| SETTLE_CYCLES | 17123 | coarse-bus settling after a BAND or RNG change (428.1 us) |
+| SETTLE_CYCLES | 18000 | coarse-bus settling after a BAND or RNG change (450 us) |
 | DRAIN_CYCLES | 16 | longest wait for the count to come back after the gate |
 | BAND_RESET | 16 | BAND after reset |
 
-SETTLE_CYCLES is the model's bus_settle_s at the slow corner (the time for the frequency to settle within 1 MHz after a step of the coarse bus from 1.1 V to the farthest tap) in whole CLK_REF cycles, rounded up. The testbench fails if the curves ask for more.
+SETTLE_CYCLES covers the model's bus_settle_s at the slow corner (the time for the frequency to settle within 1 MHz after a step of the coarse bus from 1.1 V to the farthest tap, 428.1 us in model/curves/slow.json) with about 5% to spare, because the fit moves by a few cycles whenever the core changes. The testbench fails if the curves ask for more.
 
 ## Search
 
@@ -39,7 +39,7 @@ A search starts on a rising edge of CAL_START. The code starts at 0, and for eac
 - a final code of 0;
 - a recount more than one count above the threshold, or above it at code 31 with no probe below it.
 
-On an error BAND keeps its previous result. A search takes six settle waits and six gates, about 2.65 ms.
+On an error BAND keeps its previous result. A search takes six settle waits and six gates, about 2.8 ms.
 
 ## Clock crossing
 

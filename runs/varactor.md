@@ -9,8 +9,8 @@ Every varactor group of build/netlist/sahwo_core.spice is driven at 24 GHz with 
 | 1 | VC | VSS | 2 | cap_cmim w=37.0u l=37.0u m=1 | sg13_lv_nmos w=42u l=0.3u ng=42 m=1 |
 | 2 | VC | VOB | 4 | cap_cmim w=30.1u l=30.1u m=1 | sg13_lv_nmos w=38u l=0.3u ng=38 m=1 |
 | 3 | VT | VSS | 0 | cap_cmim w=11.4u l=11.4u m=1 | sg13_lv_nmos w=7u l=0.3u ng=7 m=1 |
-| 4 | VT | VOM | 6 | cap_cmim w=6.0u l=6.0u m=1 | sg13_lv_nmos w=2u l=0.3u ng=2 m=1 |
-| 5 | VT | VOB | 10 | cap_cmim w=14.2u l=14.2u m=1 | sg13_lv_nmos w=9u l=0.3u ng=9 m=1 |
+| 4 | VT | VOM | 6 | cap_cmim w=4.3u l=4.3u m=1 | sg13_lv_nmos w=1u l=0.3u ng=1 m=1 |
+| 5 | VT | VOB | 10 | cap_cmim w=16.4u l=16.4u m=1 | sg13_lv_nmos w=12u l=0.3u ng=12 m=1 |
 
 Offsets from an operating point of sahwo_ladder fed by sahwo_bias with 100 uA of IREF:
 
@@ -29,8 +29,8 @@ A flag marks a centre that moves more than 0.08 V from tt. A step that still ris
 | 1 | 0.439 | 0.507 | 0.369 | 0.069 | 38.9 / 41.8 / 35.6 | 38 |  |
 | 2 | 1.160 | 1.231 | 1.077 | 0.083 | 18.9 / 15.0 / 23.6 | 39 | moves over 0.08 V |
 | 3 | 0.430 | 0.500 | 0.358 | 0.072 | 5.9 / 6.4 / 5.3 | 32 |  |
-| 4 | 0.791 | 0.865 | 0.709 | 0.082 | 1.7 / 1.6 / 1.8 | 19 | moves over 0.08 V |
-| 5 | 1.156 | 1.229 | 1.071 | 0.085 | 4.2 / 3.0 / 5.6 | 35 | moves over 0.08 V |
+| 4 | 0.791 | 0.865 | 0.708 | 0.082 | 0.8 / 0.7 / 0.8 | 17 | moves over 0.08 V |
+| 5 | 1.156 | 1.229 | 1.071 | 0.085 | 5.7 / 4.1 / 7.5 | 37 | moves over 0.08 V |
 
 ## Step ends
 
@@ -45,16 +45,16 @@ A flag marks a centre that moves more than 0.08 V from tt. A step that still ris
 | 3 | tt | 6.0 | 13.3 | 7.1 | 12.9 | -1.2% | 0.2% |
 | 3 | slow | 5.8 | 13.2 | 6.4 | 12.8 | -1.2% | 0.2% |
 | 3 | fast | 6.2 | 13.4 | 7.8 | 13.1 | 0.5% | 0.2% |
-| 4 | tt | 2.8 | 4.7 | 2.8 | 4.5 | -1.3% | 0.4% |
-| 4 | slow | 2.7 | 4.7 | 2.8 | 4.3 | -1.0% | 0.4% |
-| 4 | fast | 2.8 | 4.7 | 2.8 | 4.5 | -1.7% | 0.4% |
-| 5 | tt | 6.6 | 16.8 | 6.6 | 10.8 | -1.2% | 0.9% |
-| 5 | slow | 6.5 | 16.6 | 6.5 | 9.5 | -0.9% | 0.8% |
-| 5 | fast | 6.7 | 17.0 | 6.7 | 12.3 | -1.4% | 0.8% |
+| 4 | tt | 2.1 | 3.0 | 2.1 | 2.9 | -1.2% | 0.4% |
+| 4 | slow | 2.1 | 3.0 | 2.1 | 2.9 | -0.9% | 0.4% |
+| 4 | fast | 2.1 | 3.0 | 2.1 | 2.9 | -1.6% | 0.4% |
+| 5 | tt | 8.2 | 21.9 | 8.2 | 13.9 | -1.2% | 0.9% |
+| 5 | slow | 8.1 | 21.7 | 8.1 | 12.2 | -0.9% | 0.8% |
+| 5 | fast | 8.3 | 22.2 | 8.4 | 15.9 | -1.4% | 0.8% |
 
 ## Checks
 
 - Gate mean against the bus over the measurement window: 0.64 mV at worst (limit 5 mV).
 - Flagged groups: 2, 4, 5.
 - Failed runs: none.
-- Wall time 350 s for 18 ngspice runs, 4 at once.
+- Wall time 124 s for 18 ngspice runs, 4 at once.
