@@ -39,7 +39,7 @@ First review
      - serious
      - C = C0 + C_fine(VTUNE) + C_coarse(V_coarse).
      - ``model_agreement``
-     - met: 0.106, 0.126 and 0.092% at tt, slow and fast (runs/signoff-336835d.md, doc/model.md); the fault model_coarse_from_vtune, which feeds VTUNE to C_coarse in the fine range, is caught
+     - met: 0.100, 0.122 and 0.094% at tt, slow and fast (runs/signoff-ba723ac.md); the fault model_coarse_from_vtune, which feeds VTUNE to C_coarse in the fine range, is caught
    * - 5
      - The start-up bench is too short to judge 20 ns.
      - serious
@@ -163,13 +163,13 @@ Review of the revised varactor plan
      - serious
      - Cut each point's cost first: the extracted core's parallel fingers are merged (404 fingers into 78 instances, the same figures to six digits).
      - CI wall time in the README; doc/notes/extracted-core-cpu.md
-     - not met: .ci/run took 58 min and 388 CPU-minutes in a fresh clone of 336835d (runs/signoff-336835d.md), against an aim of 30 min and a budget near 220 CPU-minutes; the model bench and its fault take about 50 CPU-minutes and the searched tune_fine about 25 more (doc/notes/ci-time.md)
+     - not met: .ci/run took 49 min in a fresh clone of ba723ac (runs/signoff-ba723ac.md) and 58 min with 388 CPU-minutes in one of 336835d (runs/signoff-336835d.md), against an aim of 30 min and a budget near 220 CPU-minutes; the model bench and its fault take about 50 CPU-minutes and the searched tune_fine about 25 more (doc/notes/ci-time.md)
    * - 16
      - A fine span of 390 MHz with a largest step 1.15 times the average gives 448.5 MHz/V, 0.3% inside the gain limit.
      - minor
      - Fine span aimed at 320 to 370 MHz.
      - ``fine_span`` and ``fine_gain_max`` at every corner
-     - met: 339 to 368 MHz, 443 MHz/V at worst (runs/signoff-6185327.md)
+     - met at the searched code: 344 to 356 MHz, 439 MHz/V at worst (runs/signoff-ba723ac.md)
    * - 17
      - Above its corner an RC filter's own noise falls only as sqrt(4kT/R)/(2 pi C f), so a 100 kHz corner with 10 pF leaves the coarse-bus term near -103 dBc/Hz.
      - minor

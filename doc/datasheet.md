@@ -35,35 +35,35 @@ A search holds VTUNE at 1.1 V (the fine range's lowest frequency), forces the fi
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). "Extracted" means the drawn core's capacitance-only extraction with the line, bias, ladder, tune and buffer blocks as schematics. The model is the Verilog-A model fitted at the same corner (doc/model.md). Figures come from the sign-off run runs/signoff-336835d.md unless another run is named.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). "Extracted" means the drawn core's capacitance-only extraction with the line, bias, ladder, tune and buffer blocks as schematics. The model is the Verilog-A model fitted at the same corner (doc/model.md). Figures come from the sign-off run runs/signoff-ba723ac.md unless another run is named.
 
 | Figure | Specification | Result | From |
 |---|---|---|---|
 | Frequency at VTUNE 0.6 V, wide range, tt | 23.75 to 24.35 GHz | 24.11 GHz | extracted |
 | Wide range over 0.1 to 1.1 V | contains 23.75 to 24.35 GHz, span at least 1.6 GHz | span 2.33 GHz or more | extracted |
-| Wide linearity, nine points 0.2 to 1.0 V | at most 3% of span | 2.18% at worst | extracted |
+| Wide linearity, nine points 0.2 to 1.0 V | at most 3% of span | 2.16% at worst | extracted |
 | Wide gain ratio | at most 2.5 (stretch 1.8) | 1.45 at worst | extracted |
-| Fine span at the searched code | at least 300 MHz | 346 to 369 MHz | extracted |
-| Fine largest gain | below 450 MHz/V | 406 at tt, 376 at fast, 470 at slow (MHz/V) | extracted |
-| Fine linearity | at most 3% of span | 2.48% at worst | extracted |
-| Fine gain ratio | at most 2.5 (stretch 1.8) | 1.49 at worst | extracted |
-| Start-up, EN to 90%, 1.08 V, -40 and 85 C | within 20 ns on every edge | 8.65 ns at worst, 3 of 3 edges | extracted |
+| Fine span at the searched code | at least 300 MHz | 344 to 356 MHz | extracted |
+| Fine largest gain | below 450 MHz/V | 405 at tt, 439 at slow, 418 at fast (MHz/V) | extracted |
+| Fine linearity | at most 3% of span | 2.50% at worst | extracted |
+| Fine gain ratio | at most 2.5 (stretch 1.8) | 1.45 at worst | extracted |
+| Start-up, EN to 90%, 1.08 V, -40 and 85 C | within 20 ns on every edge | 8.63 ns at worst, 3 of 3 edges | extracted |
 | Swing into the load | at least 400 mVpp | 688 mVpp at worst | extracted |
 | Power, 1.2 V, 27 C, tt | at most 24 mW | 12.95 mW | extracted |
-| Phase noise at 1 MHz (Leeson estimate, stretch) | at most -92 dBc/Hz | -94.6 to -93.2 dBc/Hz | extracted |
-| Band search, fine range at the code found | bottom at most 24.00 GHz, top at least 24.25 GHz | codes 17, 24 and 8; 23.984 to 23.994 GHz and 24.339 to 24.353 GHz | extracted |
-| Model against transistors, 12 points | within 0.5% | 0.126% at worst | model and extracted |
+| Phase noise at 1 MHz (Leeson estimate, stretch) | at most -92 dBc/Hz | -94.7 to -93.3 dBc/Hz | extracted |
+| Band search, fine range at the code found | bottom at most 24.00 GHz, top at least 24.25 GHz | codes 17, 24 and 8; 23.978 to 23.987 GHz and 24.327 to 24.341 GHz | extracted |
+| Model against transistors, 12 points | within 0.5% | 0.122% at worst | model and extracted |
 | Band-calibration logic bench | no failures, at least 16 checks | 0 failures, 50 checks | RTL around the model's curves |
 | Logic after reset | no unknown output | 0 | RTL in Icarus |
-| Stock OpenROAD flow, 5% derate | no negative slack, no violation | setup 0.439 ns and hold 0.353 ns at slow, setup 1.586 ns and hold 0.089 ns at fast, 0 violations | routed `sahwo_bandcal` |
+| Stock OpenROAD flow, 5% derate | no negative slack, no violation | setup 0.440 ns and hold 0.368 ns at slow, setup 1.583 ns and hold 0.096 ns at fast, 0 violations | routed `sahwo_bandcal` |
 
-The fine range's largest gain at slow misses its limit at the code that the search picks there (code 24, a 47 MHz step from 0.6 to 0.7 V). It met the limit at code 16, and it is open in signoff/pending with the other unmet items.
+Every row of the specification is met. The fine range's largest gain has the least margin, 439 MHz/V against 450 at slow (code 24, a 43.9 MHz step from 0.5 to 0.6 V). The fine groups were resized for it (doc/notes/fine-gain-at-slow.md). signoff/pending holds the project's own open items.
 
-The phase-noise figure is an estimate from `.noise` at the operating point and the line's Q, not a periodic noise analysis. From it we take the usual figure of merit, FoM = L(df) - 20 log10(f0 / df) + 10 log10(P / 1 mW), with L(1 MHz) = -94.3 dBc/Hz, f0 = 24.11 GHz and P = 12.95 mW at tt. That gives -170.8 dBc/Hz, and with the wide range's 9.7% tuning range, FoM_T = FoM - 20 log10(9.7 / 10) = -170.5 dBc/Hz.
+The phase-noise figure is an estimate from `.noise` at the operating point and the line's Q, not a periodic noise analysis. From it we take the usual figure of merit, FoM = L(df) - 20 log10(f0 / df) + 10 log10(P / 1 mW), with L(1 MHz) = -94.4 dBc/Hz, f0 = 24.11 GHz and P = 12.95 mW at tt. That gives -170.9 dBc/Hz, and with the wide range's 9.7% tuning range, FoM_T = FoM - 20 log10(9.7 / 10) = -170.6 dBc/Hz.
 
 ## Curves
 
-The tuning, linearity and start-up plots are generated by doc/datasheet_plots.py from the folder of the sign-off run runs/signoff-336835d.md, and the chirp by `make chirps`.
+The tuning, linearity and start-up plots are generated by doc/datasheet_plots.py from the folder of the sign-off run runs/signoff-ba723ac.md, and the chirp by `make chirps`.
 
 ![Tuning curves](tuning_curves.png)
 
@@ -83,4 +83,4 @@ A slow chirp over each range on the model at the three corners (runs/chirps.md).
 
 ![Drawn core](sahwo_core_layout.png)
 
-The drawn core: four pairs and the varactor groups along a strip, each at its line node.
+The drawn core at commit ba723ac (`make layout`, pictured by doc/sahwo_core_layout.py): four pairs and the varactor groups along a strip, each at its line node.

@@ -63,6 +63,8 @@ Results of `signoff sim signoff/sahwo.toml model --corner CORNER`, extracted cor
 
 The largest errors sit in the wide range between fit points, where the curve bends between 0.1 V and the tap of code 0. The model is low at every one of the 36 points, by 0.001 to 0.126 %.
 
+In the sign-off run runs/signoff-ba723ac.md, with the fine groups resized to 7 / 1 / 12 fingers and the curves fitted again, err_pct is 0.100, 0.122 and 0.094% at tt, slow and fast. That run prints err_pct only, so the worst points and signs above are those of the earlier runs.
+
 ## Long runs on the model
 
 `make chirps` sweeps VTUNE from 0.1 to 1.1 V in 200 ns in both ranges at each corner, with the fine range at the code that the band search picks on the model's curves, and writes runs/chirps.md and doc/sahwo_chirp.png. `make band-codes` runs the fine range of every band code at VTUNE 0.1 and 1.1 V at each corner and writes runs/band-codes.md. Both read model/curves, so `make model-curves` must have run first.

@@ -8,4 +8,6 @@
 - tune_fine now runs five 2 ns probes of the band search before its eleven points, about 100 to 150 CPU-s more in each of its nine runs, and bandcal adds about 180 CPU-s a corner (runs/bandcal.md);
 - the logic bench, the reset test and the stock flow add about 5 minutes, with the logic fault.
 
-**Fix.** None yet. The point's cost was cut first, as planned (2 ns probes and fit points, only the LO saved), and no bench was shortened below what its rows read. The next steps are fewer fit points in the model bench (five wide and five fine points fit five-point curves), a model fault aimed at a bench that reads the model without the transistors, and sharing the search's probes between tune_fine and bandcal. The aim stays on the pending list as aim_ci_time.
+**Fix.** None yet. The point's cost was cut first, as planned (2 ns probes and fit points, only the LO saved), and no bench was shortened below what its rows read. The model bench already fits its five-point curves from the fewest points they take (five wide and five fine), so its cost can only fall with a cheaper transistor point. The next steps are a model fault aimed at a bench that reads the model without the transistors, and sharing the search's probes between tune_fine and bandcal. The aim stays on the pending list as aim_ci_time.
+
+At commit ba723ac, after the fine groups were resized, `.ci/run` took 2920 s (49 min), with 2247 s for the spec check and 552 s for the faults (runs/signoff-ba723ac.md). CPU time was not measured in that run. The benches are the same as at 336835d; what made this run shorter was not measured.

@@ -15,3 +15,5 @@ Every attempt resized only the three fine groups, kept each coupler's area per f
 
 ## Fix
 The fine groups are now 7 / 1 / 12 fingers, with couplers of 11.4, 4.3 and 16.4 um. At the searched codes 17, 24 and 8 the largest fine gain is 405.4, 439.4 and 417.8 MHz/V at tt, slow and fast, the span 344 to 356 MHz and the linearity 1.55, 2.50 and 1.68% (runs/fine-groups.md). The margin to 450 MHz/V is 2.4% at slow. A wider margin needs a step below the VSS group's at slow, which no offset of the ladder gives.
+
+The sign-off run of commit ba723ac (runs/signoff-ba723ac.md) gives the same figures at the three corners and in the six mismatch samples.
