@@ -6,7 +6,7 @@ Hand runs of the tune_fine command bench (band search, then eleven points at the
 PYTHONPATH=$PWD signoff sim signoff/sahwo.toml tune_fine --corner slow --samples 0 --out build/signoff/fine-slow
 ```
 
-with the corner changed as named, at most eight ngspice processes on the machine at once. Each coupler keeps its area per finger, about 18.5 um2 for a VSS or VOM finger and 22.4 um2 for a VOB finger. The fingers are given for the groups on VSS (line node 0), VOM (node 6) and VOB (node 10), each side; the first circuit has 7 / 2 / 9 and its figures are in runs/bandcal.md (469.5 MHz/V at slow, code 24, a 47.0 MHz step from 0.6 to 0.7 V). The steps are the frequency falls from each VTUNE point to the next, 0.1 V apart from 0.1 to 1.1 V. The specification asks for a span of at least 300 MHz, a largest gain of at most 450 MHz/V, a linearity of at most 3% and a gain ratio of at most 2.5.
+with the corner changed as named, at most eight ngspice processes on the machine at once. The rows of the first table were written by bench/fine_groups.py from each run's command.log. Each coupler keeps its area per finger, about 18.5 um2 for a VSS or VOM finger and 22.4 um2 for a VOB finger. The fingers are given for the groups on VSS (line node 0), VOM (node 6) and VOB (node 10), each side; the first circuit has 7 / 2 / 9 and its figures are in runs/bandcal.md (469.5 MHz/V at slow, code 24, a 47.0 MHz step from 0.6 to 0.7 V). The steps are the frequency falls from each VTUNE point to the next, 0.1 V apart from 0.1 to 1.1 V. The specification asks for a span of at least 300 MHz, a largest gain of at most 450 MHz/V, a linearity of at most 3% and a gain ratio of at most 2.5.
 
 | Fingers VSS / VOM / VOB | Corner | Code | Span MHz | Largest gain MHz/V | Linearity % | Gain ratio | Steps MHz | CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ PYTHONPATH=$PWD signoff sim signoff/sahwo.toml tune_fine --corner tt -j 5 --out 
 PYTHONPATH=$PWD signoff sim signoff/sahwo.toml tune_wide --corner slow,tt,fast -j 3 --out build/signoff/g712-wide
 ```
 
-The second was stopped once the three corners had ended, because `--corner` had also started its mismatch samples at slow.
+The second was stopped once the three corners had ended, because `--corner` had also started its mismatch samples at slow. The two tables below were copied from the command.log and post.log of these runs by a one-off script that was not kept.
 
 | Run | Code | Span MHz | Largest gain MHz/V | Linearity % | Gain ratio | Smallest gain MHz/V |
 |---|---|---|---|---|---|---|
