@@ -1,4 +1,4 @@
-"""Band step and reach over all 32 codes, and the fine range at codes 0, 16 and 31, at the three corners."""
+"""Band step and reach over all 32 codes, and the fine range at codes 0, 16 and 31, at the five corners."""
 import argparse
 import datetime
 import os
@@ -10,7 +10,7 @@ from sahwo import WaveformError, read_figures
 from sahwo.bandsearch import THRESHOLD_HZ
 
 CONFIG = "build/records.toml"       # signoff/sahwo.toml with bench/records.toml (make build/records.toml)
-CORNERS = ["tt", "slow", "fast"]
+CORNERS = ["tt", "slow", "fast", "slow_high", "fast_low"]
 CODES = range(32)
 FINE_CODES = [0, 16, 31]
 THRESHOLD_GHZ = THRESHOLD_HZ / 1e9  # the search's threshold less the count's worst error

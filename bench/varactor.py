@@ -24,6 +24,7 @@ AMPLITUDE = 0.55                      # V peak per side at the open end
 BUS = np.round(np.arange(-0.3, 2.0 + 1e-9, 0.05), 2) + 0.0
 TUNING = (0.1, 1.1)
 SHIFT_LIMIT = 0.08                    # V, centre move from tt
+SPREAD_LIMIT = 0.03                   # V, move of a centre against its bus's VSS group
 OPEN_LIMIT = 0.05                     # of the step, over the sweep's last 0.1 V
 GATE_TOLERANCE = 5e-3                 # V, gate mean against the bus
 SETTLE = 2e-9
@@ -33,7 +34,10 @@ CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
     "slow": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -40),
     "fast": ("mos_ff", "res_bcs", "cap_bcs", 1.32, 85),
+    "slow_high": ("mos_ss", "res_bcs", "cap_bcs", 1.32, -40),
+    "fast_low": ("mos_ff", "res_wcs", "cap_wcs", 1.08, 85),
 }
+OFFSET_LIMIT = 0.03                   # V, each offset from its mean over the corners
 
 HEADER = """.lib cornerMOSlv.lib {mos}
 .lib cornerMOShv.lib {mos}
@@ -345,32 +349,59 @@ def report(groups, names, offsets, results, failures, gate_error, elapsed, runs)
     for group, spec in groups.items():
         lines.append(f"| {group} | {spec['bus']} | {spec['offset']} | {spec['index']} | {spec['coupler']} | "
                      f"{spec['device']} |")
-    lines += ["", "Offsets from an operating point of sahwo_ladder fed by sahwo_bias with 100 uA of IREF:", "",
+    lines += ["", "Offsets from an operating point of sahwo_ladder fed by its reference and sahwo_bias with 100 uA of "
+              f"IREF, and each offset's largest move from its mean over the corners (flagged above "
+              f"{OFFSET_LIMIT * 1e3:.0f} mV):", "",
               "| Corner | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for corner in CORNERS if names else ():
         found = offsets.get(corner, {})
         lines.append(f"| {corner} | " + " | ".join(f"{found[name]:.3f} V" if name in found else "failed"
                                                   for name in names) + " |")
+    flagged = []
+    if names:
+        moves = []
+        for name in names:
+            levels = [offsets[corner][name] for corner in CORNERS if name in offsets.get(corner, {})]
+            move = max(abs(level - np.mean(levels)) for level in levels) if len(levels) == len(CORNERS) else None
+            moves.append(move)
+            if move is None or move > OFFSET_LIMIT:
+                flagged.append(f"offset {name}")
+        lines.append("| largest move | " + " | ".join(
+            "n/a" if move is None else f"{move * 1e3:.1f} mV{' (flag)' if move > OFFSET_LIMIT else ''}"
+            for move in moves) + " |")
 
     # CENTRES
     lines += ["", "## Step centres", "",
-              f"A flag marks a centre that moves more than {SHIFT_LIMIT} V from tt. A step that still rises by more "
+              f"A flag marks a centre that moves more than {SHIFT_LIMIT} V from tt, or more than "
+              f"{SPREAD_LIMIT * 1e3:.0f} mV against the VSS-offset group on the same bus (the relative move, "
+              "which stays small when every step follows the lv threshold alone). A step that still rises by more "
               f"than {OPEN_LIMIT:.0%} of itself over the sweep's last 0.1 V is marked open, because its highest "
-              "capacitance lies beyond the sweep and its centre then reads low. The swing is the capacitance change inside "
-              f"{TUNING[0]} to {TUNING[1]} V, and the lowest Q is over the whole sweep and all corners.",
-              "", "| Group | tt V | slow V | fast V | largest move V | swing tt / slow / fast fF | lowest Q | flag |",
-              "|---|---|---|---|---|---|---|---|"]
-    flagged = []
-    for group in groups:
-        centres = {corner: centre(results[group, corner]) if (group, corner) in results else None
-                   for corner in CORNERS}
-        moves = [abs(centres[corner] - centres["tt"]) for corner in ("slow", "fast")
-                 if centres[corner] is not None and centres["tt"] is not None]
-        move = max(moves) if moves else None
+              "capacitance lies beyond the sweep and its centre then reads low. The swing is the capacitance change "
+              f"inside {TUNING[0]} to {TUNING[1]} V, and the lowest Q is over the whole sweep and all corners.", "",
+              "| Group | " + " | ".join(f"{corner} V" for corner in CORNERS)
+              + " | largest move V | relative move V | swing " + " / ".join(CORNERS) + " fF | lowest Q | flag |",
+              "|---|" + "---|" * (len(CORNERS) + 5)]
+    centres = {group: {corner: centre(results[group, corner]) if (group, corner) in results else None
+                       for corner in CORNERS} for group in groups}
+    for group, spec in groups.items():
+        reference = next((other for other, found in groups.items()
+                          if found["bus"] == spec["bus"] and found["offset"] == "VSS"), None)
+        mine = centres[group]
+        moves = [abs(mine[corner] - mine["tt"]) for corner in CORNERS
+                 if corner != "tt" and mine[corner] is not None and mine["tt"] is not None]
+        move = max(moves) if len(moves) == len(CORNERS) - 1 else None
+        relative = None
+        if reference is not None and reference != group:
+            spans = [mine[corner] - centres[reference][corner] for corner in CORNERS
+                     if mine[corner] is not None and centres[reference][corner] is not None]
+            relative = max(spans) - min(spans) if len(spans) == len(CORNERS) else None
         flags = []
-        if move is not None and move > SHIFT_LIMIT:
-            flags.append(f"moves over {SHIFT_LIMIT} V")
-            flagged.append(group)
+        if move is None or move > SHIFT_LIMIT:
+            flags.append("no centre at a corner" if move is None else f"moves over {SHIFT_LIMIT} V")
+        if relative is not None and relative > SPREAD_LIMIT:
+            flags.append(f"moves {relative * 1e3:.0f} mV against group {reference}")
+        if flags:
+            flagged.append(f"group {group}")
         open_corners = [corner for corner in CORNERS
                         if (group, corner) in results and max(end_rise(results[group, corner])) > OPEN_LIMIT]
         if open_corners:
@@ -378,9 +409,10 @@ def report(groups, names, offsets, results, failures, gate_error, elapsed, runs)
         swings = [text_value(swing(results[group, corner]) if (group, corner) in results else None, ".1f")
                   for corner in CORNERS]
         quality = [results[group, corner][:, 2].min() for corner in CORNERS if (group, corner) in results]
-        lines.append(f"| {group} | " + " | ".join(text_value(centres[corner], ".3f") for corner in CORNERS)
-                     + f" | {text_value(move, '.3f')} | {' / '.join(swings)} | "
-                     f"{text_value(min(quality) if quality else None, '.0f')} | {'; '.join(flags)} |")
+        lines.append(f"| {group} | " + " | ".join(text_value(mine[corner], ".3f") for corner in CORNERS)
+                     + f" | {text_value(move, '.3f')} | {'-' if reference == group else text_value(relative, '.3f')} | "
+                     f"{' / '.join(swings)} | {text_value(min(quality) if quality else None, '.0f')} | "
+                     f"{'; '.join(flags)} |")
 
     # STEP ENDS
     lines += ["", "## Step ends", "",
@@ -401,7 +433,7 @@ def report(groups, names, offsets, results, failures, gate_error, elapsed, runs)
     lines += ["", "## Checks", ""]
     lines.append(f"- Gate mean against the bus over the measurement window: {gate_error * 1e3:.2f} mV at worst "
                  f"(limit {GATE_TOLERANCE * 1e3:.0f} mV).")
-    lines.append(f"- Flagged groups: {', '.join(str(group) for group in flagged) if flagged else 'none'}.")
+    lines.append(f"- Flagged: {', '.join(flagged) if flagged else 'none'}.")
     if failures:
         lines.append("- Failed runs:")
         lines += [f"  - {failure}" for failure in failures]
@@ -417,7 +449,7 @@ def plot(path, groups, results):
     import matplotlib.pyplot as plt
     from matplotlib.lines import Line2D
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    styles = {"tt": "-", "slow": "--", "fast": ":"}
+    styles = {"tt": "-", "slow": "--", "fast": ":", "slow_high": "-.", "fast_low": (0, (5, 1, 1, 1, 1, 1))}
     for number, group in enumerate(groups):
         for corner in CORNERS:
             if (group, corner) in results:
@@ -472,7 +504,7 @@ def main():
             first = "" if level is None else f", {len(failed)} of {len(BUS)} bus levels from {level:.2f} V"
             failures.append(f"group {group} at {corner}{first}: {reason}")
     runs = (len(CORNERS) if names else 0) + len(jobs)
-    text, _ = report(groups, names, offsets, results, failures, gate_error, time.monotonic() - start, runs)
+    text, flagged = report(groups, names, offsets, results, failures, gate_error, time.monotonic() - start, runs)
     print(text)
     with open(args.out + ".md", "w") as handle:
         handle.write(text)
@@ -480,6 +512,9 @@ def main():
 
     if failures:
         sys.exit(f"varactor: {len(failures)} runs failed; see {args.out}.md")
+    moved = [flag for flag in flagged if flag.startswith("offset")]
+    if moved:
+        sys.exit(f"varactor: {', '.join(moved)} moves more than {OFFSET_LIMIT * 1e3:.0f} mV over the corners; see {args.out}.md")
     if gate_error > GATE_TOLERANCE:
         sys.exit(f"varactor: gate mean is {gate_error * 1e3:.1f} mV from the bus; see {args.out}.md")
 
