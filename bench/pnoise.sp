@@ -7,7 +7,7 @@ VENB enb 0 {enoff*vdd}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-set tstop = 3e-9
+set tstop = 2e-9
 echo $tstop > stop
 
 * TUNING GAINS AND AMPLITUDE, WIDE THEN FINE RANGE

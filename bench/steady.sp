@@ -7,7 +7,7 @@ VENB enb 0 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-set tstop = 3e-9
+set tstop = 2e-9
 tran 0.5p $tstop 0 0.5p
 echo $tstop > stop
 wrdata steady.txt v(lop) v(lon) v(vdd) i(vdd) v(vref) i(vref)

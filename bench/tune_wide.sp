@@ -7,7 +7,7 @@ VENB enb 0 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-set tstop = 3e-9
+set tstop = 2e-9
 foreach point 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1
   alterparam vt=$point
   reset

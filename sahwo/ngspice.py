@@ -17,8 +17,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|
 # FREQUENCY POINTS
 SETTLE = 1e-9
 STEP = 0.5e-12
-POINT_STOP = 3e-9
-PROBE_STOP = 2e-9
+POINT_STOP = 2e-9
 LO = ["v(lop)", "v(lon)"]
 
 
@@ -123,6 +122,6 @@ def child_cpu_s():
 def probe(session, vt=1.1):
     """Frequency at one band code from a short point with only the LO saved, for the band search."""
     def measure(code):
-        hertz, _ = session.frequency(f"probe_{code}", PROBE_STOP, code=code, vt=vt)
+        hertz, _ = session.frequency(f"probe_{code}", POINT_STOP, code=code, vt=vt)
         return hertz
     return measure
