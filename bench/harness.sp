@@ -5,6 +5,7 @@
 
 .include ../spice/sahwo.sp
 .include ../spice/sahwo_load.sp
+.include ../spice/sahwo_route.sp
 
 * SUPPLIES AND REFERENCE
 VDD vdd 0 {vdd}
@@ -30,9 +31,13 @@ xband2 band2 band2b vlogic 0 sg13g2_inv_1
 xband1 band1 band1b vlogic 0 sg13g2_inv_1
 xband0 band0 band0b vlogic 0 sg13g2_inv_1
 
-* MACRO AND LO LOAD
-xdut vdd 0 iref vtune en rng band4 band3 band2 band1 band0 lop lon sahwo
-xload lop lon vlogic 0 sahwo_load
+* MACRO, WIRES AND LO LOAD
+* The LO pins reach the mixer (lop, lon) and the divider (clock_p, clock_n) through the estimated
+* route, so every bench reads the LO at the mixer's LO port.
+xdut vdd 0 iref vtune en rng band4 band3 band2 band1 band0 lo_pin_p lo_pin_n sahwo
+xstub xdut.p0 xdut.n0 0 sahwo_stub length=25
+xroute lo_pin_p lo_pin_n lop lon clock_p clock_n 0 sahwo_route mixer_length=250 divider_length=150
+xload lop lon clock_p clock_n vlogic 0 sahwo_load
 
 * FUNDAMENTAL KICK
 * A frequency point starts from the operating point, where every bias node and varactor gate

@@ -1,13 +1,13 @@
 * Sahwo LO load for the testbench
 
-.subckt sahwo_load LOP LON VDD VSS
+.subckt sahwo_load MIXER_P MIXER_N CLOCK_P CLOCK_N VDD VSS
 
 * MIXER LO COUPLING
 * The LO is AC-coupled because the follower output sits near 0.4 V, below
 * what the quad and its transconductor need as a stack.
 * 216 fF, passes 91 % of the LO to the quad gates
-XC1 LOP quad_gate_p cap_cmim w=12u l=12u m=1
-XC2 LON quad_gate_n cap_cmim w=12u l=12u m=1
+XC1 MIXER_P quad_gate_p cap_cmim w=12u l=12u m=1
+XC2 MIXER_N quad_gate_n cap_cmim w=12u l=12u m=1
 * 5.3 k gate feeds, corner far below the LO
 XR1 quad_bias quad_gate_p VSS rppd w=0.5u l=10u m=1 b=0
 XR2 quad_bias quad_gate_n VSS rppd w=0.5u l=10u m=1 b=0
@@ -37,8 +37,8 @@ XM7 gm_bias gm_bias VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * DIVIDER CLOCK COUPLING
 * 96 fF, passes 89 % of the LO to the clock gates
-XC3 LOP clock_gate_p cap_cmim w=8u l=8u m=1
-XC4 LON clock_gate_n cap_cmim w=8u l=8u m=1
+XC3 CLOCK_P clock_gate_p cap_cmim w=8u l=8u m=1
+XC4 CLOCK_N clock_gate_n cap_cmim w=8u l=8u m=1
 * 5.3 k gate feeds
 XR7 clock_bias clock_gate_p VSS rppd w=0.5u l=10u m=1 b=0
 XR8 clock_bias clock_gate_n VSS rppd w=0.5u l=10u m=1 b=0

@@ -21,11 +21,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {24u for 1 Vpp at tt into the load (12u gives 0.75 Vpp), Cin 22 fF per side} 60 -260 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -230 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 20 -200 2 0 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -170 2 0 {name=l4 sig_type=std_logic lab=LOP}
+T {24u as before: the line's open end keeps its 22 fF per side and its frequency} 60 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M2
 l=0.13u
 w=24u
@@ -34,61 +30,163 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -230 0 0 {name=l5 sig_type=std_logic lab=VDD}
+T {as M1} 460 -260 0 0 0.15 0.15 {}
+T {SINKS} -40 -130 0 0 0.3 0.3 {}
+T {The sinks sit straight under the followers, so their drains get the whole of VDD less the follower's VGS.
+At 50 uA/um and L = 0.26u their saturation voltage is 0.23 V at the slow corner, against 0.29 V for the
+VBN-biased 0.5u devices, and their drains load LOP and LON with about 35 fF each.} -40 -100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M5
+l=0.26u
+w=50u
+ng=25
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {2.5 mA at 25 times the diode (2.0 to 2.8 mA over corners, DIBL)} 60 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=M6
+l=0.26u
+w=50u
+ng=25
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {as M5} 460 -20 0 0 0.15 0.15 {}
+T {SINK BIAS} 800 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MR
+l=0.5u
+w=2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {two 50 uA units of the bias mirror} 860 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=MEN
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {EN switch of the reference, 40 mV drop at slow} 860 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPD
+l=0.5u
+w=20u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {100 uA at 0.65 V source-gate at slow, leaves MR 0.35 V} 860 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPS
+l=0.5u
+w=20u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {same as MPD, 100 uA into the diode} 1260 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=MD
+l=0.26u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {one sink finger at 50 uA/um} 1260 0 0 0 0.15 0.15 {}
+T {ENABLE} 1600 -320 0 0 0.3 0.3 {}
+T {EN low stops the reference, lifts the mirror gate to VDD and grounds the sink gates,
+so the buffer draws only leakage. The followers then float up to about VDD less VT.} 1600 -290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MIN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {minimum inverter for the two pull gates} 1660 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -120 0 0 {name=MIP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {twice MIN for a balanced edge} 1660 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -120 0 0 {name=MPU
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {pull-up of the mirror gate} 2060 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 60 0 0 {name=MPDN
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {pull-down of the sink gates} 2060 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -230 2 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 20 -200 2 0 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -170 2 0 {name=l4 sig_type=std_logic lab=LOP}
+C {lab_pin.sym} 420 -230 2 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 -200 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -170 2 0 {name=l8 sig_type=std_logic lab=LON}
-T {ENABLE SWITCHES} -40 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3
-l=0.13u
-w=20u
-ng=10
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {same switch as the core tails} 60 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -30 2 0 {name=l9 sig_type=std_logic lab=LOP}
-C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 20 0 2 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 30 2 0 {name=l12 sig_type=std_logic lab=sink_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M4
-l=0.13u
-w=20u
-ng=10
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 -30 2 0 {name=l13 sig_type=std_logic lab=LON}
-C {lab_pin.sym} 380 0 0 0 {name=l14 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 420 0 2 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 30 2 0 {name=l16 sig_type=std_logic lab=sink_n}
-T {SINKS} -40 120 0 0 0.3 0.3 {}
-T {The follower leaves the sink 0.23 V at tt and 0.12 V at the slow corner, below saturation.
-The sinks then carry 2.2 mA and 1.6 mA instead of 2.5 mA.} 60 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5
-l=0.5u
-w=50u
-ng=50
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {2.5 mA, 50 fingers of the 50 uA unit} 60 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 170 2 0 {name=l17 sig_type=std_logic lab=sink_p}
-C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 200 2 0 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 230 2 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M6
-l=0.5u
-w=50u
-ng=50
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 170 2 0 {name=l21 sig_type=std_logic lab=sink_n}
-C {lab_pin.sym} 380 200 0 0 {name=l22 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 420 200 2 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 230 2 0 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 10 2 0 {name=l9 sig_type=std_logic lab=LOP}
+C {lab_pin.sym} -20 40 0 0 {name=l10 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 20 40 2 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 70 2 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 10 2 0 {name=l13 sig_type=std_logic lab=LON}
+C {lab_pin.sym} 380 40 0 0 {name=l14 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 420 40 2 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 70 2 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 170 2 0 {name=l17 sig_type=std_logic lab=reference_drain}
+C {lab_pin.sym} 780 200 0 0 {name=l18 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 820 200 2 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 230 2 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 30 2 0 {name=l21 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 780 60 0 0 {name=l22 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 820 60 2 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 90 2 0 {name=l24 sig_type=std_logic lab=reference_drain}
+C {lab_pin.sym} 820 -230 2 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 -200 0 0 {name=l26 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 820 -200 2 0 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -170 2 0 {name=l28 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 1220 -230 2 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 -200 0 0 {name=l30 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 1220 -200 2 0 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -170 2 0 {name=l32 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 1220 30 2 0 {name=l33 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 1180 60 0 0 {name=l34 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 1220 60 2 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 90 2 0 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -30 2 0 {name=l37 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 1580 0 0 0 {name=l38 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1620 0 2 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 30 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -150 2 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 -120 0 0 {name=l42 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1620 -120 2 0 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -90 2 0 {name=l44 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 2020 -150 2 0 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 -120 0 0 {name=l46 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 2020 -120 2 0 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 -90 2 0 {name=l48 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 2020 30 2 0 {name=l49 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 1980 60 0 0 {name=l50 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 2020 60 2 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 90 2 0 {name=l52 sig_type=std_logic lab=VSS}
