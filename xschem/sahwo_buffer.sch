@@ -43,7 +43,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {2.5 mA at 25 times the diode (2.0 to 2.8 mA over corners, DIBL)} 60 -20 0 0 0.15 0.15 {}
+T {2.5 mA at 25 times the diode, 2.1 to 2.9 mA over corners with DIBL} 60 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=M6
 l=0.26u
 w=50u
@@ -71,7 +71,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {EN switch of the reference, 40 mV drop at slow} 860 0 0 0 0.15 0.15 {}
+T {EN switch of the reference, 45 mV drop at slow} 860 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPD
 l=0.5u
 w=20u
@@ -80,7 +80,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {100 uA at 0.65 V source-gate at slow, leaves MR 0.35 V} 860 -260 0 0 0.15 0.15 {}
+T {100 uA at 0.66 V source-gate at slow, leaves MR 0.38 V} 860 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPS
 l=0.5u
 w=20u
@@ -101,7 +101,7 @@ spiceprefix=X
 T {one sink finger at 50 uA/um} 1260 0 0 0 0.15 0.15 {}
 T {ENABLE} 1600 -320 0 0 0.3 0.3 {}
 T {EN low stops the reference, lifts the mirror gate to VDD and grounds the sink gates,
-so the buffer draws only leakage. The followers then float up to about VDD less VT.} 1600 -290 0 0 0.15 0.15 {}
+so the buffer draws only leakage. The outputs then float up towards VDD (0.86 V at slow).} 1600 -290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MIN
 l=0.13u
 w=1u
