@@ -13,7 +13,7 @@ CONFIG = "build/records.toml"       # signoff/sahwo.toml with bench/records.toml
 CORNERS = ["tt", "slow", "fast"]
 CODES = range(32)
 FINE_CODES = [0, 16, 31]
-THRESHOLD_GHZ = THRESHOLD_HZ / 1e9  # the search's threshold less the count's worst error
+THRESHOLD_GHZ = THRESHOLD_HZ / 1e9
 SPARE = 2                          # codes to spare at each end
 STEP_LIMIT_MHZ = 40
 # The fine range at codes 0, 16 and 31, which stand for the code that the search will pick

@@ -4,16 +4,14 @@ module logic_tb;
 
   `include "curves.svh"
 
-  localparam real F_THRESHOLD  = 23.994e9;
   localparam real F_BAND_LOW   = 24.00e9;
   localparam real F_BAND_HIGH  = 24.25e9;
   localparam real COUNT_ERROR  = 6.0e6;
-  localparam real COUNT_HZ     = 64.0 / 13.6e-6;   // one count of LO_DIV over the gate
   localparam real SETTLE_ERROR = 1.0e6;
   localparam real LOOP_TAU     = 1.0e-6;   // loop filter pulling VTUNE to 1.1 V under TUNE_HOLD
   localparam real VCO_START_NS = 10.0;
   localparam real SEARCH_NS    = 5.0e6;
-  localparam real WATCHDOG_NS  = 1.0e8;
+  localparam real WATCHDOG_NS  = 1.0e9;
   localparam real PI           = 3.14159265358979;
 
   // DUT
@@ -120,7 +118,7 @@ module logic_tb;
   end
 
   // GATE OPENINGS AGAINST THE BUS
-  int gates = 0, gates_unsettled = 0, gates_unforced = 0;
+  int gates = 0, gates_unsettled = 0, gates_unforced = 0, overflows = 0;
   real worst_offset = 0.0;
 
   always @(posedge dut.gate) begin : opening
@@ -132,6 +130,9 @@ module logic_tb;
     if (offset > SETTLE_ERROR) gates_unsettled++;
     if (EN !== 1'b1 || RNG !== 1'b0 || TUNE_HOLD !== 1'b1) gates_unforced++;
   end
+
+  always @(posedge CLK_REF)
+    if (dut.state == dut.DECIDE && dut.over_ref) overflows++;
 
   // SEARCH WHILE RUNNING
   int  held_faults = 0;
@@ -153,7 +154,7 @@ module logic_tb;
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) failures++;
-    $display("%s %-5s %s", ok ? "pass" : "FAIL", corner_name, what);
+    $display("%s %-9s %s", ok ? "pass" : "FAIL", corner_name, what);
   endtask
 
   // REFERENCE SEARCH ON THE MODEL
@@ -186,6 +187,7 @@ module logic_tb;
   task automatic run_search();
     real started;
     gates = 0;
+    overflows = 0;
     counts_seen = "";
     @(posedge CLK_REF);
     CAL_START = 1'b1;
@@ -198,13 +200,23 @@ module logic_tb;
     searching = 1'b0;
     repeat (2) @(posedge CLK_REF);
     search_gates = gates;
-    $display("info  %-5s code:count%s", corner_name, counts_seen);
+    $display("info  %-9s code:count%s", corner_name, counts_seen);
   endtask
 
   task automatic set_vco(input real scale, input real shift);
     f_scale = scale;
     f_shift = shift;
     f_now = f_at(now_s());
+  endtask
+
+  task automatic start_from(input logic en_in, input logic rng_in, input real vtune, input real ppm,
+                            input string what);
+    EN_IN = en_in; RNG_IN = rng_in; vtune_free = vtune; clk_ppm = ppm;
+    #1000;
+    run_search();
+    check(CAL_DONE === 1'b1 && CAL_ERROR === 1'b0 && code_accepted(int'(BAND)),
+          $sformatf("start with %s ends done on an accepted code (done %b, error %b, code %0d)",
+                    what, CAL_DONE, CAL_ERROR, BAND));
   endtask
 
   // SCENARIOS OF ONE CORNER
@@ -214,7 +226,7 @@ module logic_tb;
     real mid_shift, drift_base;
 
     load_curves(corner);
-    corner_name = corner == 0 ? "tt" : corner == 1 ? "slow" : "fast";
+    corner_name = corner_label(corner);
     gates_unsettled = 0;
     gates_unforced = 0;
     held_faults = 0;
@@ -225,7 +237,7 @@ module logic_tb;
     borderline = ref_low != ref_high;
     code = reference_code(F_THRESHOLD);
     mid_shift = code == 0 ? 0.0 : F_THRESHOLD - (fine_f(code, 1.1) + fine_f(code - 1, 1.1)) / 2.0;
-    $display("info  %-5s reference code %0d to %0d, code 0 %.4f GHz, code 31 %.4f GHz, bus settle %.1f us",
+    $display("info  %-9s reference code %0d to %0d, code 0 %.4f GHz, code 31 %.4f GHz, bus settle %.1f us",
              corner_name, ref_low, ref_high, fine_f(0, 1.1) / 1e9, fine_f(31, 1.1) / 1e9, bus_settle * 1e6);
 
     // Curves as fitted, CLK_REF 50 ppm fast
@@ -261,22 +273,13 @@ module logic_tb;
     if (EN !== 1'b1 || RNG !== 1'b0 || TUNE_HOLD !== 1'b0 || int'(BAND) != good_code) follows = 1'b0;
     check(follows, "after the search EN and RNG follow their inputs and BAND holds");
 
-    // Start in the wide range, CLK_REF 50 ppm slow
-    clk_ppm = -50.0;
-    EN_IN = 1'b1; RNG_IN = 1'b1; vtune_free = 0.1;
-    run_search();
-    check(CAL_ERROR === 1'b1 ? CAL_DONE === 1'b0 : CAL_DONE === 1'b1 && code_accepted(int'(BAND)),
-          $sformatf("wide-range start ends on an accepted code or an error (done %b, error %b, code %0d)",
-                    CAL_DONE, CAL_ERROR, BAND));
-
-    // Start with EN_IN low
-    clk_ppm = 0.0;
-    EN_IN = 1'b0; RNG_IN = 1'b0; vtune_free = 0.6;
-    run_search();
-    check(CAL_ERROR === 1'b1 ? CAL_DONE === 1'b0 : CAL_DONE === 1'b1 && code_accepted(int'(BAND)),
-          $sformatf("start with EN_IN low ends on an accepted code or an error (done %b, error %b, code %0d)",
-                    CAL_DONE, CAL_ERROR, BAND));
-    EN_IN = 1'b1;
+    // Other legal starts on the curves as fitted
+    set_vco(1.0, 0.0);
+    start_from(1'b1, 1'b1, 0.1, -50.0, "wide range, VTUNE 0.1 V, CLK_REF 50 ppm slow");
+    start_from(1'b1, 1'b1, 1.1, 50.0, "wide range, VTUNE 1.1 V, CLK_REF 50 ppm fast");
+    start_from(1'b0, 1'b0, 0.6, 0.0, "EN_IN low, fine range");
+    start_from(1'b0, 1'b1, 1.1, -50.0, "EN_IN low, wide range, VTUNE 1.1 V");
+    EN_IN = 1'b1; RNG_IN = 1'b0; vtune_free = 0.6; clk_ppm = 0.0;
 
     check(held_faults == 0, $sformatf("EN high, RNG low and TUNE_HOLD high through every search (%0d cycles off)",
                                       held_faults));
@@ -320,22 +323,44 @@ module logic_tb;
     check(CAL_ERROR === 1'b1 && CAL_DONE === 1'b0,
           $sformatf("no code below the threshold ends in an error (search at code %0d)", dut.code));
 
+    // Counter overflow. Curves raised by exactly one wrap of the counter read as the fitted counts once
+    // wrapped, so without the overflow flag this search would end done on the fitted code.
+    good_code = int'(BAND);
+    set_vco(1.0, COUNT_WRAP * COUNT_HZ);
+    run_search();
+    check(CAL_ERROR === 1'b1 && CAL_DONE === 1'b0 && overflows == 1 && search_gates == 1,
+          $sformatf("counts one wrap above the curves end in an error at the first gate (done %b, error %b, %0d gates)",
+                    CAL_DONE, CAL_ERROR, search_gates));
+    check(int'(BAND) == good_code, $sformatf("BAND keeps the last result after an overflow (code %0d)", BAND));
+
+    // Largest count that does not wrap: every probe reads above the threshold, and the search runs to the recount
+    set_vco(1.0, 0.0);
+    set_vco(1.0, (COUNT_WRAP - 2.0) * COUNT_HZ - fine_f(15, 1.1));
+    run_search();
+    check(CAL_ERROR === 1'b1 && CAL_DONE === 1'b0 && overflows == 0 && search_gates == 6,
+          $sformatf("counts just under the wrap are read without overflow (%0d gates, %0d overflows)",
+                    search_gates, overflows));
+
     set_vco(1.0, 0.0);
   endtask
 
   // MAIN
   initial begin
-    $display("info  DUT settle wait %0d cycles, curves at slow ask for %0d", dut.SETTLE_CYCLES, BUS_SETTLE_CYCLES_SLOW);
+    $display("info  DUT settle wait %0d cycles, curves at %s ask for %0d", dut.SETTLE_CYCLES, BUS_SETTLE_CORNER,
+             BUS_SETTLE_CYCLES);
     load_curves(0);
     corner_name = "all";
     #100;
-    check(dut.SETTLE_CYCLES >= BUS_SETTLE_CYCLES_SLOW, "settle wait covers the coarse bus at slow");
+    check(dut.SETTLE_CYCLES >= BUS_SETTLE_CYCLES,
+          $sformatf("settle wait covers the coarse bus at every corner (worst %s)", BUS_SETTLE_CORNER));
+    check(dut.COUNT_THRESHOLD == THRESHOLD_COUNT,
+          $sformatf("COUNT_THRESHOLD %0d is the count of f_threshold (%0d)", dut.COUNT_THRESHOLD, THRESHOLD_COUNT));
     check(CAL_DONE === 1'b0 && CAL_ERROR === 1'b0 && TUNE_HOLD === 1'b0 && BAND === 5'd16,
           "outputs at their reset values");
     #100 RST_N = 1'b1;
     #200;
 
-    for (int corner = 0; corner < 3; corner++) run_corner(corner);
+    for (int corner = 0; corner < CORNERS; corner++) run_corner(corner);
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);

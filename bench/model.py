@@ -8,15 +8,16 @@ from pathlib import Path
 
 import model_fit
 from sahwo import WaveformError, differential, emit, frequency, load, vectors
+from sahwo.bandsearch import BandSearchError, read_rtl_parameter, settle_wait_s
+from sahwo.ngspice import child_cpu_s
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "sahwo_vco.va"
-SETTLE = 1e-9
-STOP = 2e-9
+CURVES = ROOT / "model" / "curves"
+SETTLE = 0.75e-9
+STOP = 1.5e-9            # a 2 ns point reads within 0.8 MHz of it (doc/notes/model-fit-between-compared-points.md)
 STEP = "0.5p"
 MODEL_STEP = "0.05p"     # the ideal tank reads 0.2 % low at 0.5 ps under Gear, 0.012 % low here
-COMPARE_VOLTS = (0.2, 0.6, 1.0)
-COMPARE_CODES = (0, 16, 31)
 BUS_STEP = 1e-6
 BUS_STOP = 400e-6
 WORKERS = 2
@@ -37,7 +38,7 @@ def transistor_deck(title, points):
              "VENB enb 0 0", "", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for name, wide, code, volts in points:
         lines += [f"alterparam wide={wide}", f"alterparam code={code}", f"alterparam vt={volts}", "reset",
-                  f"tran {STEP} {STOP} 0 {STEP}", f"wrdata {name} v(lop) v(lon)"]
+                  "delete all", "save v(lop) v(lon)", f"tran {STEP} {STOP} 0 {STEP}", f"wrdata {name} v(lop) v(lon)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -73,7 +74,7 @@ def bus_deck():
     return "\n".join(lines)
 
 
-def model_deck(osdi, card, points):
+def model_deck(osdi, card, points, prefix="model"):
     lines = ["Sahwo Verilog-A model points", ".options method=gear reltol=1e-4",
              ".param vt=0.6 wide=1 code=16 logic=1.2",
              "VTUNE vtune 0 {vt}", "VRNG rng 0 {wide*logic}"]
@@ -87,7 +88,7 @@ def model_deck(osdi, card, points):
               "", ".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for name, wide, code, volts in points:
         lines += [f"alterparam wide={wide}", f"alterparam code={code}", f"alterparam vt={volts}", "reset",
-                  f"tran {MODEL_STEP} {STOP} 0 {MODEL_STEP}", f"wrdata model_{name} v(p) v(n)"]
+                  f"tran {MODEL_STEP} {STOP} 0 {MODEL_STEP}", f"wrdata {prefix}_{name} v(p) v(n)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -160,6 +161,10 @@ def split(points):
     return [points[index::WORKERS] for index in range(WORKERS)]
 
 
+def label_of(wide, code, volts):
+    return f"wide_{round(volts * 10):02d}" if wide else f"code{code:02d}_{round(volts * 10):02d}"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--fit-only", action="store_true", help="fit the curves and stop before the comparison")
@@ -170,6 +175,13 @@ def main():
     spiceinit(folder)
     osdi = compile_model(folder)
 
+    # INPUTS OF THE COMPARISON
+    # Read before the runs, so that a garbled RTL or a missing curve file fails at once.
+    if not args.fit_only:
+        settle_cycles = read_rtl_parameter("SETTLE_CYCLES")
+        committed = model_fit.read_curves(CURVES, corner)
+        committed_card = model_fit.model_card("vco", committed)
+
     # BAND TAPS AND COARSE-BUS FILTER
     (folder / "taps.txt").unlink(missing_ok=True)
     run_parallel(folder, [("taps.sp", taps_deck()), ("bus.sp", bus_deck())])
@@ -178,10 +190,11 @@ def main():
     tau = model_fit.bus_time_constant(wave["time"], vectors(wave, "v(vc)")[0], BUS_STEP)
 
     # TRANSISTOR POINTS
-    fit_points = [(name_of(1, 0, v), 1, 0, v) for v in model_fit.wide_volts(taps)]
-    fit_points += [(name_of(0, model_fit.FIT_CODE, v), 0, model_fit.FIT_CODE, v) for v in model_fit.FINE_VOLTS]
-    compare = [(name_of(1, 0, v), 1, 0, v) for v in COMPARE_VOLTS]
-    compare += [(name_of(0, code, v), 0, code, v) for code in COMPARE_CODES for v in COMPARE_VOLTS]
+    wide_volts, fine_volts = model_fit.wide_volts(taps), model_fit.fine_volts(taps)
+    fit_points = [(name_of(1, 0, v), 1, 0, v) for v in wide_volts]
+    fit_points += [(name_of(0, model_fit.FIT_CODE, v), 0, model_fit.FIT_CODE, v) for v in fine_volts]
+    compare = [(name_of(1, 0, v), 1, 0, v) for v in model_fit.COMPARE_VOLTS]
+    compare += [(name_of(0, code, v), 0, code, v) for code in model_fit.COMPARE_CODES for v in model_fit.COMPARE_VOLTS]
     points = fit_points if args.fit_only else fit_points + compare
     run_parallel(folder, [(f"transistors{index}.sp", transistor_deck(f"Sahwo model bench, transistor points {index}", part))
                           for index, part in enumerate(split(points))])
@@ -189,39 +202,50 @@ def main():
 
     # FIT
     line = model_fit.line_inductance(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    wide = {v: measured[name_of(1, 0, v)] for v in model_fit.wide_volts(taps)}
-    fine = {v: measured[name_of(0, model_fit.FIT_CODE, v)] for v in model_fit.FINE_VOLTS}
+    wide = {v: measured[name_of(1, 0, v)] for v in wide_volts}
+    fine = {v: measured[name_of(0, model_fit.FIT_CODE, v)] for v in fine_volts}
     curves = {"corner": corner, **model_fit.fit(wide, fine, taps, model_fit.tank_inductance(line))}
     curves["bus_tau_s"] = tau
     curves["bus_settle_s"] = model_fit.settle_time(curves, tau)
     curves["run"] = (f"bench/model.py at corner {corner}: transistor points of the extracted core, wide range at "
-                     f"{', '.join(f'{v:g}' for v in sorted(wide))} V and fine range at band code "
-                     f"{model_fit.FIT_CODE} at {', '.join(f'{v:g}' for v in model_fit.FINE_VOLTS)} V "
-                     f"(1 ns settling, 1 ns window), band taps from the operating point, bus time constant "
-                     f"from a band step of the ladder and tune blocks")
+                     f"{', '.join(f'{v:g}' for v in wide_volts)} V and fine range at band code "
+                     f"{model_fit.FIT_CODE} at {', '.join(f'{v:g}' for v in fine_volts)} V "
+                     f"({SETTLE * 1e9:g} ns settling, {(STOP - SETTLE) * 1e9:g} ns window), band taps from the "
+                     f"operating point, bus time constant from a band step of the ladder and tune blocks")
     (folder / "curves.json").write_text(json.dumps(curves, indent=1) + "\n")
     figures = {"fit_c0_ff": curves["c0_f"] * 1e15, "fit_tank_ph": curves["inductance_h"] * 1e12,
                "bus_tau_us": tau * 1e6, "bus_settle_us": curves["bus_settle_s"] * 1e6,
                "tap0_v": taps[0], "tap31_v": taps[-1], "bus_at_fit_code_v": bus_at_fit_code}
     if args.fit_only:
+        figures["ngspice_cpu_s"] = child_cpu_s()
         emit(figures)
         return
 
-    # MODEL POINTS
-    ngspice(folder, "model.sp", model_deck(osdi, model_fit.model_card("vco", curves), compare))
-    worst = 0.0
+    # SETTLE WAIT OF THE LOGIC
+    figures["settle_wait_us"] = settle_wait_s(settle_cycles) * 1e6
+    figures["settle_margin_us"] = model_fit.settle_margin_s(settle_cycles, curves["bus_settle_s"]) * 1e6
+
+    # MODEL POINTS, OWN FIT AND COMMITTED CURVES
+    run_parallel(folder, [("model.sp", model_deck(osdi, model_fit.model_card("vco", curves), compare)),
+                          ("committed.sp", model_deck(osdi, committed_card, compare, prefix="committed"))])
+    transistor, model, stored = {}, {}, {}
     for name, wide_range, code, volts in compare:
-        model = point_frequency(folder, f"model_{name}", "v(p)", "v(n)")
-        label = f"wide_{round(volts * 10):02d}" if wide_range else f"code{code:02d}_{round(volts * 10):02d}"
-        figures[f"transistor_{label}_ghz"] = measured[name] / 1e9
-        figures[f"model_{label}_ghz"] = model / 1e9
-        worst = max(worst, abs(model / measured[name] - 1) * 100)
-    figures["err_pct"] = worst
+        label = label_of(wide_range, code, volts)
+        transistor[label] = measured[name]
+        model[label] = point_frequency(folder, f"model_{name}", "v(p)", "v(n)")
+        stored[label] = point_frequency(folder, f"committed_{name}", "v(p)", "v(n)")
+        figures[f"transistor_{label}_ghz"] = transistor[label] / 1e9
+        figures[f"model_{label}_ghz"] = model[label] / 1e9
+    figures["err_pct"], worst = model_fit.worst_error(model, transistor)
+    figures["curves_err_pct"], worst_stored = model_fit.worst_error(stored, transistor)
+    print(f"model: worst point {worst} with the own fit, {worst_stored} with model/curves/{corner}.json",
+          file=sys.stderr)
+    figures["ngspice_cpu_s"] = child_cpu_s()
     emit(figures)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (WaveformError, KeyError, OSError) as error:
+    except (WaveformError, BandSearchError, KeyError, OSError) as error:
         sys.exit(f"model: {error}")

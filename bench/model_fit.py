@@ -1,21 +1,32 @@
+import json
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import curve_fit
 
 from sahwo import WaveformError
+from sahwo.bandsearch import THRESHOLD_HZ, settle_wait_s
 
-FINE_VOLTS = (0.1, 0.3, 0.5, 0.8, 1.1)     # fine-range fit points, VTUNE
-FIT_CODE = 16                              # band code of the fine-range fit points
-TAP_CODES = (0, 16, 31)                    # wide fit points sit on these taps, between 0.1 and 1.1 V
+# COMPARED AND FITTED POINTS
+# The fit's knots lie between the compared points, so that model_agreement reads the model's own error.
+COMPARE_VOLTS = (0.2, 0.6, 1.0)            # VTUNE, both ranges
+COMPARE_CODES = (0, 16, 31)
+FINE_VOLTS = (0.1, 0.4, 0.8, 1.1)          # fine-range fit points, VTUNE
+FIT_CODE = 8                               # band code of the fine-range fit points
+TAP_CODES = (8, 24)                        # wide fit points on these taps
+KNOT_CLEARANCE = 0.01                      # V, least distance of a knot from a compared voltage
 VTUNE_RANGE = (0.1, 1.1)
+FINE_POINTS = len(FINE_VOLTS)
+COARSE_POINTS = 5
+
+# MODEL
 TANK_Q = 15                                # the line's section Q at 24 GHz
 OVERDRIVE = 2                              # negative conductance over the tank's loss
 V_SAT = 0.3                                # tanh knee, V differential
 SETTLE_HZ = 1e6
 TAPS = 32
-THRESHOLD_HZ = 23.994e9                    # band search: 24.00 GHz less the count's worst error
 
 
 # NETLIST
@@ -68,19 +79,48 @@ def check_taps(taps):
     return taps
 
 
-def wide_volts(taps):
+def compared_coarse_volts(taps):
+    """Coarse-bus voltages of the compared points: VTUNE in the wide range, the taps in the fine range."""
     taps = check_taps(taps)
-    return tuple(sorted({VTUNE_RANGE[0], VTUNE_RANGE[1], *(round(float(taps[code]), 6) for code in TAP_CODES)}))
+    return tuple(sorted({*COMPARE_VOLTS, *(float(taps[code]) for code in COMPARE_CODES)}))
+
+
+def wide_volts(taps):
+    """Wide fit points and coarse knots: the ends, the taps of TAP_CODES, and midway from 0.2 V to tap 0."""
+    taps = check_taps(taps)
+    knots = (VTUNE_RANGE[0], (COMPARE_VOLTS[0] + float(taps[COMPARE_CODES[0]])) / 2,
+             *(float(taps[code]) for code in TAP_CODES), VTUNE_RANGE[1])
+    knots = tuple(sorted(round(v, 6) for v in knots))
+    check_knots(knots, compared_coarse_volts(taps))
+    return knots
+
+
+def fine_volts(taps):
+    check_knots(FINE_VOLTS, COMPARE_VOLTS)
+    return FINE_VOLTS
+
+
+def check_knots(knots, compared):
+    """Every compared voltage lies strictly between two knots and clear of both."""
+    knots = np.asarray(knots, dtype=float)
+    if np.any(np.diff(knots) <= 0):
+        raise WaveformError(f"knots {list(knots)} V do not rise")
+    for volts in compared:
+        gap = np.min(np.abs(knots - volts))
+        if gap < KNOT_CLEARANCE or not knots[0] < volts < knots[-1]:
+            raise WaveformError(f"compared point {volts:.3f} V is {gap * 1e3:.0f} mV from a fit knot "
+                                f"({', '.join(f'{v:.3f}' for v in knots)} V)")
 
 
 def fit(wide, fine, taps, inductance):
     """Curves from the wide points {VTUNE: Hz} and the fine points at FIT_CODE {VTUNE: Hz}.
 
     The gauge puts C_coarse at 0 at the lowest wide point and C_0 at the wide range's capacitance there.
+    The tap of FIT_CODE is a wide point, so the fine curve needs no interpolation of the coarse one.
     """
     taps = check_taps(taps)
     wide_v = np.array(wide_volts(taps))
-    fine_v = np.array(FINE_VOLTS)
+    fine_v = np.array(fine_volts(taps))
     for name, points, volts in (("wide", wide, wide_v), ("fine", fine, fine_v)):
         given = np.array(sorted(points))
         if given.size != volts.size or np.any(np.abs(given - volts) > 1e-6):
@@ -90,8 +130,8 @@ def fit(wide, fine, taps, inductance):
 
     c0 = float(wide_c[0])
     coarse = wide_c - interpolate(wide_v, fine_v, fine_c) + fine_c[0] - wide_c[0]
-    tap_fit = float(taps[FIT_CODE])
-    fine_curve = fine_c - c0 - interpolate(tap_fit, wide_v, coarse)
+    tap_fit = round(float(taps[FIT_CODE]), 6)
+    fine_curve = fine_c - c0 - coarse[list(wide_v).index(tap_fit)]
     for name, farads in (("fine", fine_curve), ("coarse", coarse)):
         if np.any(np.diff(farads) <= 0):
             raise WaveformError(f"C_{name} does not rise with its voltage: {farads}")
@@ -110,6 +150,13 @@ def model_frequency(curves, vtune, coarse_v):
     c = (curves["c0_f"] + interpolate(vtune, curves["fine"]["volts"], curves["fine"]["farads"])
          + interpolate(coarse_v, curves["coarse"]["volts"], curves["coarse"]["farads"]))
     return frequency_of(c, curves["inductance_h"])
+
+
+def settle_margin_s(cycles, bus_settle_s):
+    """Time by which the logic's settle wait of cycles outlasts the bus settling."""
+    if not (math.isfinite(bus_settle_s) and bus_settle_s >= 0):
+        raise WaveformError(f"bus settling time {bus_settle_s!r}")
+    return settle_wait_s(cycles) - bus_settle_s
 
 
 def settle_time(curves, tau, start_v=VTUNE_RANGE[1], vtune=VTUNE_RANGE[1], within_hz=SETTLE_HZ):
@@ -139,6 +186,34 @@ def searched_code(top_hz):
         if top[code + bit - 1] > THRESHOLD_HZ:
             code += bit
     return code
+
+
+# COMMITTED CURVES
+def read_curves(folder, corner):
+    path = Path(folder) / f"{corner}.json"
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing; run `make model-curves`")
+    try:
+        curves = json.loads(path.read_text())
+    except ValueError as error:
+        raise WaveformError(f"{path}: {error}") from None
+    if not isinstance(curves, dict) or curves.get("corner") != corner or "generated_by" not in curves:
+        raise WaveformError(f"{path} is not the generated curve file of {corner}")
+    return curves
+
+
+def worst_error(model_hz, transistor_hz):
+    """Largest |f_model / f_transistor - 1| in %, and the point where it lies."""
+    if not transistor_hz or set(model_hz) != set(transistor_hz):
+        raise WaveformError(f"model points {sorted(model_hz)} against transistor points {sorted(transistor_hz)}")
+    errors = {}
+    for name, reference in transistor_hz.items():
+        values = np.array([model_hz[name], reference], dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise WaveformError(f"{name}: frequencies must be positive and finite, got {values}")
+        errors[name] = abs(values[0] / values[1] - 1) * 100
+    worst = max(errors, key=errors.get)
+    return float(errors[worst]), worst
 
 
 # COARSE-BUS TIME CONSTANT
@@ -179,9 +254,9 @@ def model_card(name, curves):
     r_tank = TANK_Q * 2 * math.pi * 24e9 * inductance
     params = {"inductance": inductance, "c0": curves["c0_f"], "r_tank": r_tank,
               "g_neg": OVERDRIVE / r_tank, "v_sat": V_SAT, "bus_tau": curves["bus_tau_s"]}
-    for table in ("fine", "coarse"):
-        if len(curves[table]["volts"]) != 5:
-            raise WaveformError(f"the model takes five {table} points, the curve has {len(curves[table]['volts'])}")
+    for table, size in (("fine", FINE_POINTS), ("coarse", COARSE_POINTS)):
+        if not len(curves[table]["volts"]) == len(curves[table]["farads"]) == size:
+            raise WaveformError(f"the model takes {size} {table} points, the curve has {len(curves[table]['volts'])}")
         for index, (volts, farads) in enumerate(zip(curves[table]["volts"], curves[table]["farads"])):
             params[f"{table}_v{index}"] = volts
             params[f"{table}_c{index}"] = farads

@@ -18,21 +18,19 @@ module sahwo_vco(p, n, vtune, rng, band4, band3, band2, band1, band0);
 
     // FINE CURVE, C_FINE AGAINST VTUNE
     parameter real fine_v0 = 0.1;
-    parameter real fine_v1 = 0.3;
-    parameter real fine_v2 = 0.5;
-    parameter real fine_v3 = 0.8;
-    parameter real fine_v4 = 1.1;
+    parameter real fine_v1 = 0.4;
+    parameter real fine_v2 = 0.8;
+    parameter real fine_v3 = 1.1;
     parameter real fine_c0 = 0;
     parameter real fine_c1 = 0;
     parameter real fine_c2 = 0;
     parameter real fine_c3 = 0;
-    parameter real fine_c4 = 0;
 
     // COARSE CURVE, C_COARSE AGAINST THE COARSE BUS
     parameter real coarse_v0 = 0.1;
-    parameter real coarse_v1 = 0.35;
-    parameter real coarse_v2 = 0.55;
-    parameter real coarse_v3 = 0.75;
+    parameter real coarse_v1 = 0.27;
+    parameter real coarse_v2 = 0.45;
+    parameter real coarse_v3 = 0.67;
     parameter real coarse_v4 = 1.1;
     parameter real coarse_c0 = 0;
     parameter real coarse_c1 = 0;
@@ -79,23 +77,12 @@ module sahwo_vco(p, n, vtune, rng, band4, band3, band2, band1, band0);
     parameter real wide_tau = 100e-12 from (0:inf); // transmission gate, wide range
     parameter real v_threshold = 0.6;
 
-    analog function real table5;
-        input x, x0, x1, x2, x3, x4, y0, y1, y2, y3, y4;
-        real x, x0, x1, x2, x3, x4, y0, y1, y2, y3, y4;
-        begin
-            if (x <= x0)
-                table5 = y0;
-            else if (x <= x1)
-                table5 = y0 + (y1 - y0) * (x - x0) / (x1 - x0);
-            else if (x <= x2)
-                table5 = y1 + (y2 - y1) * (x - x1) / (x2 - x1);
-            else if (x <= x3)
-                table5 = y2 + (y3 - y2) * (x - x2) / (x3 - x2);
-            else if (x <= x4)
-                table5 = y3 + (y4 - y3) * (x - x3) / (x4 - x3);
-            else
-                table5 = y4;
-        end
+    // Share of the segment from x0 to x1 that x has passed, 0 to 1. A table is its first value plus
+    // each segment's rise times this share, which is linear between the points and flat beyond the ends.
+    analog function real passed;
+        input x, x0, x1;
+        real x, x0, x1;
+        passed = min(max((x - x0) / (x1 - x0), 0), 1);
     endfunction
 
     integer code;
@@ -133,10 +120,15 @@ module sahwo_vco(p, n, vtune, rng, band4, band3, band2, band1, band0);
         I(coarse) <+ tau * ddt(V(coarse));
 
         // C = C_0 + C_FINE(VTUNE) + C_COARSE(V_COARSE)
-        c_fine = table5(V(vtune), fine_v0, fine_v1, fine_v2, fine_v3, fine_v4,
-                        fine_c0, fine_c1, fine_c2, fine_c3, fine_c4);
-        c_coarse = table5(V(coarse), coarse_v0, coarse_v1, coarse_v2, coarse_v3, coarse_v4,
-                          coarse_c0, coarse_c1, coarse_c2, coarse_c3, coarse_c4);
+        c_fine = fine_c0
+            + (fine_c1 - fine_c0) * passed(V(vtune), fine_v0, fine_v1)
+            + (fine_c2 - fine_c1) * passed(V(vtune), fine_v1, fine_v2)
+            + (fine_c3 - fine_c2) * passed(V(vtune), fine_v2, fine_v3);
+        c_coarse = coarse_c0
+            + (coarse_c1 - coarse_c0) * passed(V(coarse), coarse_v0, coarse_v1)
+            + (coarse_c2 - coarse_c1) * passed(V(coarse), coarse_v1, coarse_v2)
+            + (coarse_c3 - coarse_c2) * passed(V(coarse), coarse_v2, coarse_v3)
+            + (coarse_c4 - coarse_c3) * passed(V(coarse), coarse_v3, coarse_v4);
         c_total = c0 + c_fine + c_coarse;
         I(p, n) <+ ddt(c_total * V(p, n));
 

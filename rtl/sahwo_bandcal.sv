@@ -3,7 +3,7 @@
 module sahwo_bandcal #(
   parameter int SETTLE_CYCLES   = 18000,  // 450 us: coarse bus at slow, 1.1 V to tap 0, with 5% margin
   parameter int GATE_CYCLES     = 544,    // 13.6 us at 40 MHz
-  parameter int COUNT_THRESHOLD = 5098,   // 23.994 GHz over the gate
+  parameter int COUNT_THRESHOLD = 5098,   // f_threshold over the gate, from sahwo/bandsearch.py
   parameter int COUNT_LOW       = 2550,   // half the expected count
   parameter int RECOUNT_MARGIN  = 1,      // two counts of one frequency differ by one count
   parameter int DRAIN_CYCLES    = 16,
@@ -50,18 +50,26 @@ module sahwo_bandcal #(
   logic                  gate;             // CLK_REF domain
   logic                  gate_meta, gate_sync, gate_seen;
   logic [COUNT_BITS-1:0] count;
+  logic                  count_over;       // the count wrapped during this gate
+  logic [COUNT_BITS:0]   count_next;
+
+  assign count_next = count + 1'b1;
 
   always_ff @(posedge LO_DIV or negedge div_rst_n)
     if (!div_rst_n) begin
-      gate_meta <= 1'b0;
-      gate_sync <= 1'b0;
-      gate_seen <= 1'b0;
-      count     <= '0;
+      gate_meta  <= 1'b0;
+      gate_sync  <= 1'b0;
+      gate_seen  <= 1'b0;
+      count      <= '0;
+      count_over <= 1'b0;
     end else begin
       gate_meta <= gate;
       gate_sync <= gate_meta;
       gate_seen <= gate_sync;
-      if (gate_sync) count <= gate_seen ? count + 1'b1 : COUNT_BITS'(1);
+      if (gate_sync) begin
+        count      <= gate_seen ? count_next[COUNT_BITS-1:0] : COUNT_BITS'(1);
+        count_over <= gate_seen && (count_over || count_next[COUNT_BITS]);
+      end
     end
 
   // CLK_REF DOMAIN: START AND ACKNOWLEDGE SYNCHRONISERS
@@ -89,6 +97,7 @@ module sahwo_bandcal #(
   logic [4:0]            code, probe, result, step;
   logic                  recount, ack_seen, count_valid, below_seen;
   logic [COUNT_BITS-1:0] count_ref;
+  logic                  over_ref;
   logic                  above, above_margin, too_low;
 
   assign above        = count_ref > COUNT_BITS'(COUNT_THRESHOLD);
@@ -109,6 +118,7 @@ module sahwo_bandcal #(
       ack_seen    <= 1'b0;
       count_valid <= 1'b0;
       count_ref   <= '0;
+      over_ref    <= 1'b0;
       TUNE_HOLD   <= 1'b0;
       CAL_DONE    <= 1'b0;
       CAL_ERROR   <= 1'b0;
@@ -152,6 +162,7 @@ module sahwo_bandcal #(
         DRAIN:
           if (!ack) begin
             count_ref   <= count;
+            over_ref    <= count_over;
             count_valid <= ack_seen;
             state       <= DECIDE;
           end else if (timer == '0) begin
@@ -164,7 +175,7 @@ module sahwo_bandcal #(
           timer <= WAIT_BITS'(SETTLE_CYCLES - 1);
           state <= SETTLE;
 
-          if (too_low) begin
+          if (too_low || over_ref) begin
             CAL_ERROR <= 1'b1;
             TUNE_HOLD <= 1'b0;
             state     <= IDLE;

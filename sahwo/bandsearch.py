@@ -1,5 +1,9 @@
 import math
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
+
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "sahwo_bandcal.sv"
 
 # COUNTER OF THE BAND CALIBRATION
 CLK_REF_HZ = 40e6
@@ -8,12 +12,14 @@ LO_DIVIDE = 64
 GATE_CYCLES = 544                               # 13.6 us
 GATE_S = GATE_CYCLES / CLK_REF_HZ
 COUNT_HZ = LO_DIVIDE / GATE_S                   # 4.706 MHz a count
+COUNT_BITS = 13
 TARGET_HZ = 24.00e9
-# One count plus the reference's 50 ppm of 24 GHz, rounded up to 6 MHz
-THRESHOLD_HZ = 23.994e9
-THRESHOLD_COUNT = 5098
 LOW_COUNT = 2550                                # half the count expected near 24 GHz
 RECOUNT_MARGIN_HZ = COUNT_HZ                    # two counts of one frequency differ by one count
+
+# The search's threshold is typed here only. The RTL, the logic testbench and the documents carry
+# copies, which tests/test_bandsearch.py holds to this value.
+THRESHOLD_HZ = 23.994e9                         # one count and 50 ppm of 24 GHz below it, rounded to 6 MHz
 
 CODES = 32
 BITS = (16, 8, 4, 2, 1)
@@ -25,6 +31,39 @@ class BandSearchError(ValueError):
 
 def count(frequency_hz):
     return math.floor(frequency_hz / COUNT_HZ)
+
+
+THRESHOLD_COUNT = count(THRESHOLD_HZ)
+
+
+# RTL PARAMETERS
+def rtl_parameter(text, name):
+    """Value of `parameter int NAME = N` or `localparam int NAME = N` in the RTL text.
+
+    A missing, repeated or non-decimal value fails.
+    """
+    found = re.findall(rf"^\s*(?:parameter|localparam)\s+int\s+{re.escape(name)}\s*=\s*([^,;)\s]*)\s*[,;)]",
+                       re.sub(r"//.*", "", text), flags=re.M)
+    if len(found) != 1:
+        raise BandSearchError(f"{len(found)} declarations of parameter {name} in the RTL, one expected")
+    if not re.fullmatch(r"\d[\d_]*", found[0]):
+        raise BandSearchError(f"parameter {name} = {found[0]!r} is not a decimal integer")
+    return int(found[0].replace("_", ""))
+
+
+def read_rtl_parameter(name, path=RTL):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BandSearchError(f"cannot read the RTL: {error}") from None
+    return rtl_parameter(text, name)
+
+
+def settle_wait_s(cycles):
+    """The logic's settle wait in seconds with CLK_REF at the fast end of its tolerance."""
+    if cycles <= 0:
+        raise BandSearchError(f"settle wait of {cycles} cycles")
+    return cycles / (CLK_REF_HZ * (1 + CLK_REF_PPM * 1e-6))
 
 
 @dataclass

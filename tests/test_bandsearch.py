@@ -1,9 +1,14 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
-from sahwo.bandsearch import (BITS, CLK_REF_PPM, COUNT_HZ, LOW_COUNT, TARGET_HZ, THRESHOLD_COUNT, THRESHOLD_HZ,
-                              BandSearchError, count, search)
+from sahwo.bandsearch import (BITS, CLK_REF_PPM, COUNT_BITS, COUNT_HZ, GATE_CYCLES, LOW_COUNT, RTL, TARGET_HZ,
+                              THRESHOLD_COUNT, THRESHOLD_HZ, BandSearchError, count, read_rtl_parameter, rtl_parameter,
+                              search, settle_wait_s)
+
+ROOT = Path(__file__).resolve().parents[1]
 
 STEP = 35e6  # Hz a code
 
@@ -133,3 +138,89 @@ def test_figures():
     assert [figures[f"probe_{index}_code"] for index in range(1, 6)] == [15, 7, 11, 13, 14]
     assert figures["probe_1_ghz"] == pytest.approx((THRESHOLD_HZ - 0.5 * STEP) / 1e9)
     assert figures["probe_offset_mhz"] == pytest.approx(1.5)
+
+
+# ONE THRESHOLD
+def test_threshold_count_is_the_count_of_the_threshold():
+    assert THRESHOLD_COUNT == math.floor(THRESHOLD_HZ / COUNT_HZ)
+    assert count((THRESHOLD_COUNT + 1) * COUNT_HZ) > THRESHOLD_COUNT >= count(THRESHOLD_HZ)
+
+
+def test_rtl_parameters_match_the_search():
+    assert read_rtl_parameter("COUNT_THRESHOLD") == THRESHOLD_COUNT
+    assert read_rtl_parameter("GATE_CYCLES") == GATE_CYCLES
+    assert read_rtl_parameter("COUNT_LOW") == LOW_COUNT
+    assert read_rtl_parameter("COUNT_BITS") == COUNT_BITS
+
+
+@pytest.mark.parametrize("path, pattern", [
+    ("doc/sahwo_bandcal.md", r"^\| COUNT_THRESHOLD \| (?P<count>\d+) \|.*f_threshold (?P<ghz>\d+\.\d+) GHz"),
+    ("doc/datasheet.md", r"smallest code whose frequency is at or below (?P<ghz>\d+\.\d+) GHz"),
+    ("doc/design_review.rst", r"a threshold of (?P<ghz>\d+\.\d+) GHz"),
+])
+def test_documents_state_the_threshold(path, pattern):
+    found = list(re.finditer(pattern, (ROOT / path).read_text(), flags=re.M))
+    assert len(found) == 1, f"{path}: {len(found)} statements of the threshold"
+    values = found[0].groupdict()
+    assert float(values["ghz"]) * 1e9 == pytest.approx(THRESHOLD_HZ, abs=0.5e6)
+    if "count" in values:
+        assert int(values["count"]) == THRESHOLD_COUNT
+
+
+def test_no_other_typed_copy():
+    # The threshold in GHz, Hz or counts may be typed only in the two lines that the tests above hold
+    pattern = re.compile(r"(?<![\d.])(5098|23\.99[0-9]*|2399[0-9]{2,})(?![\d])")
+    allowed = {("sahwo/bandsearch.py", "THRESHOLD_HZ = "), ("rtl/sahwo_bandcal.sv", "parameter int COUNT_THRESHOLD")}
+    sources = [*ROOT.glob("bench/*.py"), *ROOT.glob("bench/*.sv"), *ROOT.glob("sahwo/*.py"), *ROOT.glob("rtl/*"),
+               *ROOT.glob("flow/*"), *ROOT.glob("model/*.va")]
+    copies = []
+    for path in sources:
+        name = path.relative_to(ROOT).as_posix()
+        for line in path.read_text().splitlines():
+            if pattern.search(line) and not any(name == file and key in line for file, key in allowed):
+                copies.append(f"{name}: {line.strip()}")
+    assert not copies, copies
+
+
+# RTL PARAMETERS
+RTL_TEXT = """module m #(
+  parameter int SETTLE_CYCLES   = 18_000,  // 450 us
+  parameter int GATE_CYCLES     = 544,
+  parameter logic [4:0] BAND_RESET = 5'd16
+) ();
+  localparam int COUNT_BITS = 13;
+endmodule
+"""
+
+
+def test_rtl_parameter_known_answers():
+    assert rtl_parameter(RTL_TEXT, "SETTLE_CYCLES") == 18000
+    assert rtl_parameter(RTL_TEXT, "GATE_CYCLES") == 544
+    assert rtl_parameter(RTL_TEXT, "COUNT_BITS") == 13
+
+
+@pytest.mark.parametrize("text, message", [
+    (RTL_TEXT.replace("SETTLE_CYCLES", "SETTLE_WAIT"), "0 declarations"),
+    (RTL_TEXT.replace("18_000", "18k"), "not a decimal"),
+    (RTL_TEXT.replace("18_000", "32'd18000"), "not a decimal"),
+    (RTL_TEXT.replace("18_000", ""), "not a decimal"),
+    (RTL_TEXT.replace("  // 450 us", "  // 450 us\n  parameter int SETTLE_CYCLES = 9000,"), "2 declarations"),
+    (RTL_TEXT.replace("parameter int SETTLE", "// parameter int SETTLE"), "0 declarations"),
+])
+def test_rtl_parameter_missing_or_garbled(text, message):
+    with pytest.raises(BandSearchError, match=message):
+        rtl_parameter(text, "SETTLE_CYCLES")
+
+
+def test_rtl_missing(tmp_path):
+    with pytest.raises(BandSearchError, match="cannot read"):
+        read_rtl_parameter("SETTLE_CYCLES", tmp_path / "sahwo_bandcal.sv")
+    assert RTL.is_file()
+
+
+def test_settle_wait_with_the_fast_reference():
+    # 18000 cycles of 25 ns less 50 ppm
+    assert settle_wait_s(18000) == pytest.approx(450e-6 / 1.00005, rel=1e-12)
+    assert settle_wait_s(1) == pytest.approx(24.99875e-9, rel=1e-9)
+    with pytest.raises(BandSearchError):
+        settle_wait_s(0)

@@ -1,8 +1,12 @@
 import json
+import re
 import sys
+import tomllib
 
 import pytest
 from conftest import ROOT
+
+from sahwo.bandsearch import THRESHOLD_COUNT, THRESHOLD_HZ
 
 sys.path.insert(0, str(ROOT / "bench"))
 import logic  # noqa: E402
@@ -39,26 +43,43 @@ def curve(corner, settle=331.1e-6):
     }
 
 
-def write_curves(folder, change=None):
+def write_curves(folder, change=None, slowest="slow"):
     for corner in logic_curves.CORNERS:
-        data = curve(corner, settle=331.1e-6 if corner == "slow" else 100e-6)
+        data = curve(corner, settle=331.1e-6 if corner == slowest else 100e-6)
         if change:
             change(corner, data)
         (folder / f"{corner}.json").write_text(json.dumps(data))
     return folder
 
 
-def test_include_holds_slow_settle_in_cycles(tmp_path):
-    text = logic_curves.render(write_curves(tmp_path))
+def test_corners_are_the_signoff_corners():
+    limits = tomllib.loads((ROOT / "signoff" / "sahwo.limits.toml").read_text())
+    assert logic_curves.CORNERS == tuple(corner["name"] for corner in limits["corner"])
+
+
+@pytest.mark.parametrize("slowest", ["slow", "fast_low", "tt"])
+def test_include_holds_the_slowest_settle_in_cycles(tmp_path, slowest):
+    text = logic_curves.render(write_curves(tmp_path, slowest=slowest))
     # 331.1 us is 13244 cycles of 25 ns, rounded up
-    assert "localparam int BUS_SETTLE_CYCLES_SLOW = 13244;" in text
+    assert f"localparam int BUS_SETTLE_CYCLES = 13244;    // {slowest}" in text
+    assert f'localparam string BUS_SETTLE_CORNER = "{slowest}";' in text
     assert "band_tap[31] = 7.740000000e-01;" in text
-    assert text.count("fine_points = 3;") == 3
+    assert text.count("fine_points = 3;") == 5
+    assert 'return "fast_low";' in text and "localparam int CORNERS = 5;" in text
 
 
 def test_include_rounds_up(tmp_path):
     write_curves(tmp_path, lambda corner, data: data.update(bus_settle_s=100.01e-6))
-    assert "BUS_SETTLE_CYCLES_SLOW = 4001;" in logic_curves.render(tmp_path)
+    assert "BUS_SETTLE_CYCLES = 4001;" in logic_curves.render(tmp_path)
+
+
+def test_include_carries_the_search_constants(tmp_path):
+    text = logic_curves.render(write_curves(tmp_path))
+    assert f"localparam real F_THRESHOLD = {THRESHOLD_HZ:.9e};" in text
+    assert f"localparam int THRESHOLD_COUNT = {THRESHOLD_COUNT};" in text
+    assert "localparam int COUNT_WRAP = 8192;" in text
+    count_hz = float(re.search(r"localparam real COUNT_HZ = (\S+);", text).group(1))
+    assert count_hz == pytest.approx(64 / 13.6e-6, rel=1e-12)
 
 
 @pytest.mark.parametrize("change", [
@@ -75,8 +96,9 @@ def test_include_refuses_bad_curves(tmp_path, change):
         logic_curves.render(tmp_path)
 
 
-def test_include_refuses_missing_file(tmp_path):
+@pytest.mark.parametrize("corner", ["slow", "slow_high"])
+def test_include_refuses_missing_file(tmp_path, corner):
     write_curves(tmp_path)
-    (tmp_path / "slow.json").unlink()
+    (tmp_path / f"{corner}.json").unlink()
     with pytest.raises(OSError):
         logic_curves.render(tmp_path)

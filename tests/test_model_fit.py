@@ -1,3 +1,4 @@
+import json
 import math
 import shutil
 import sys
@@ -81,9 +82,41 @@ def test_fit_tells_fine_from_coarse():
 
 def test_fit_needs_every_point():
     wide, fine = points()
-    del fine[0.5]
+    del fine[0.4]
     with pytest.raises(WaveformError, match="fine fit points"):
         model_fit.fit(wide, fine, TAPS, L_TANK)
+
+
+# FIT POINTS AGAINST COMPARED POINTS
+def test_fit_and_compared_points_are_disjoint():
+    knots = model_fit.wide_volts(TAPS)
+    compared = model_fit.compared_coarse_volts(TAPS)
+    assert len(knots) == model_fit.COARSE_POINTS
+    assert knots == pytest.approx((0.1, 0.27, TAPS[8], TAPS[24], 1.1), abs=1e-6)
+    assert model_fit.FIT_CODE not in model_fit.COMPARE_CODES
+    assert not set(model_fit.fine_volts(TAPS)) & set(model_fit.COMPARE_VOLTS)
+    for grid, points in ((knots, compared), (model_fit.FINE_VOLTS, model_fit.COMPARE_VOLTS)):
+        for volts in points:
+            below = max(v for v in grid if v < volts)
+            above = min(v for v in grid if v > volts)
+            assert min(volts - below, above - volts) >= model_fit.KNOT_CLEARANCE
+
+
+@pytest.mark.parametrize("knots, compared, message", [
+    ((0.1, 0.3, 0.605, 1.1), (0.2, 0.6), "5 mV from a fit knot"),
+    ((0.1, 0.3, 0.5), (0.2, 0.6), "0.600 V is 100 mV"),
+    ((0.1, 0.5, 0.3, 1.1), (0.2,), "do not rise"),
+])
+def test_knots_next_to_a_compared_point_fail(knots, compared, message):
+    with pytest.raises(WaveformError, match=message):
+        model_fit.check_knots(knots, compared)
+
+
+def test_tap_on_a_compared_voltage_fails():
+    # Taps shifted so that tap 24 lands on VTUNE 0.6 V
+    taps = [v - TAPS[24] + 0.6 for v in TAPS]
+    with pytest.raises(WaveformError, match="0.600 V is 0 mV"):
+        model_fit.wide_volts(taps)
 
 
 @pytest.mark.parametrize("bad", [math.nan, -24e9, 0.0])
@@ -109,6 +142,20 @@ def test_fit_refuses_a_rising_frequency():
 def test_taps_garbled(taps, message):
     with pytest.raises(WaveformError, match=message):
         model_fit.check_taps(taps)
+
+
+# SETTLE WAIT OF THE LOGIC
+def test_settle_margin_known_answer():
+    # 18000 cycles at 40 MHz plus 50 ppm last 449.978 us
+    assert model_fit.settle_margin_s(18000, 428.1e-6) == pytest.approx(21.878e-6, abs=2e-9)
+    assert model_fit.settle_margin_s(18000, 460.0e-6) == pytest.approx(-10.022e-6, abs=2e-9)
+    assert model_fit.settle_margin_s(9000, 0.0) == pytest.approx(224.989e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("cycles, settle", [(0, 100e-6), (-5, 100e-6), (18000, math.nan), (18000, -1e-6)])
+def test_settle_margin_refuses_bad_input(cycles, settle):
+    with pytest.raises(ValueError):
+        model_fit.settle_margin_s(cycles, settle)
 
 
 # SETTLING
@@ -161,6 +208,56 @@ def test_bus_time_constant_not_single_pole():
         model_fit.bus_time_constant(time, bus, 1e-6)
 
 
+# COMMITTED CURVES
+def test_worst_error_picks_the_largest_either_order():
+    transistor = {"a": 24.0e9, "b": 24.0e9}
+    assert model_fit.worst_error({"a": 24.024e9, "b": 23.988e9}, transistor) == (pytest.approx(0.1), "a")
+    assert model_fit.worst_error({"a": 23.988e9, "b": 24.024e9}, transistor) == (pytest.approx(0.1), "b")
+    # Low by 0.2 % beats high by 0.1 %: the sign does not matter
+    assert model_fit.worst_error({"a": 24.024e9, "b": 23.952e9}, transistor) == (pytest.approx(0.2), "b")
+
+
+@pytest.mark.parametrize("model_hz, transistor_hz", [
+    ({"a": 24e9}, {"a": 24e9, "b": 24e9}),
+    ({"a": 24e9, "c": 24e9}, {"a": 24e9, "b": 24e9}),
+    ({}, {}),
+    ({"a": math.nan}, {"a": 24e9}),
+    ({"a": 24e9}, {"a": 0.0}),
+])
+def test_worst_error_garbled(model_hz, transistor_hz):
+    with pytest.raises(WaveformError):
+        model_fit.worst_error(model_hz, transistor_hz)
+
+
+def test_read_curves(tmp_path):
+    (tmp_path / "slow.json").write_text(json.dumps({"generated_by": "x", "corner": "slow", "c0_f": 2.7e-13}))
+    assert model_fit.read_curves(tmp_path, "slow")["c0_f"] == 2.7e-13
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("{", "slow.json"),
+    (json.dumps({"generated_by": "x", "corner": "tt"}), "not the generated curve file"),
+    (json.dumps({"corner": "slow"}), "not the generated curve file"),
+    ("[]", "not the generated curve file"),
+])
+def test_read_curves_missing_or_garbled(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "slow.json").write_text(text)
+    with pytest.raises(WaveformError, match=message):
+        model_fit.read_curves(tmp_path, "slow")
+
+
+def test_model_card_refuses_a_table_of_the_wrong_size():
+    wide, fine = points()
+    curves = model_fit.fit(wide, fine, TAPS, L_TANK)
+    curves["bus_tau_s"] = 30e-6
+    assert "fine_v3=1.1" in model_fit.model_card("vco", curves)
+    curves["fine"] = {"volts": [0.1, 0.3, 0.5, 0.8, 1.1], "farads": [0, 1e-15, 2e-15, 3e-15, 4e-15]}
+    with pytest.raises(WaveformError, match="takes 4 fine points"):
+        model_fit.model_card("vco", curves)
+
+
 # BENCH FILES
 def test_read_taps(tmp_path):
     path = tmp_path / "taps.txt"
@@ -198,10 +295,13 @@ def test_model_tank_frequency(osdi, tmp_path):
     wide, fine = points()
     curves = model_fit.fit(wide, fine, TAPS, L_TANK)
     curves["bus_tau_s"] = 30e-6
-    compare = [("wide", 1, 0, 0.6), ("code00", 0, 0, 1.0), ("code31", 0, 31, 0.2)]
+    compare = [("wide", 1, 0, 0.6), ("code00", 0, 0, 1.0), ("code31", 0, 31, 0.2), ("code16", 0, 16, 0.05),
+               ("wide_high", 1, 0, 1.15)]
     model.ngspice(tmp_path, "model.sp", model.model_deck(osdi, model_fit.model_card("vco", curves), compare))
     for name, wide_range, code, volts in compare:
-        expected = truth(volts, volts if wide_range else TAPS[code])
+        # Both tables are flat beyond their ends
+        held = min(max(volts, 0.1), 1.1)
+        expected = truth(held, held if wide_range else TAPS[code])
         measured = model.point_frequency(tmp_path, f"model_{name}", "v(p)", "v(n)")
         assert measured == pytest.approx(expected, rel=2e-4), name
 
