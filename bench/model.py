@@ -45,7 +45,7 @@ def transistor_deck(title, points):
 def taps_deck():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     lines = ["Sahwo band taps at the operating point", f".include {header}", f".include {netlist}",
-             f".param vt=1.1 wide=0 code={model_fit.FIT_CODE} kick=0", f".include {ROOT / 'bench' / 'harness.sp'}",
+             f".param vt=1.1 wide=0 code={model_fit.LADDER_CODES[0]} kick=0", f".include {ROOT / 'bench' / 'harness.sp'}",
              "VENB enb 0 0", "", ".control", "op"]
     for code in range(model_fit.TAPS):
         lines += [f"let tap{code} = v(xdut.t{code})", f"echo tap {code} $&tap{code} >> taps.txt"]
@@ -185,14 +185,15 @@ def main():
     # BAND TAPS AND COARSE-BUS FILTER
     (folder / "taps.txt").unlink(missing_ok=True)
     run_parallel(folder, [("taps.sp", taps_deck()), ("bus.sp", bus_deck())])
-    taps, bus_at_fit_code = read_taps(folder / "taps.txt")
+    taps, bus_at_code = read_taps(folder / "taps.txt")
     wave = load(folder / "bus", min_rows=16)
     tau = model_fit.bus_time_constant(wave["time"], vectors(wave, "v(vc)")[0], BUS_STEP)
 
     # TRANSISTOR POINTS
     wide_volts, fine_volts = model_fit.wide_volts(taps), model_fit.fine_volts(taps)
+    fit_code = model_fit.ladder_codes(taps)[0]
     fit_points = [(name_of(1, 0, v), 1, 0, v) for v in wide_volts]
-    fit_points += [(name_of(0, model_fit.FIT_CODE, v), 0, model_fit.FIT_CODE, v) for v in fine_volts]
+    fit_points += [(name_of(0, fit_code, v), 0, fit_code, v) for v in fine_volts]
     compare = [(name_of(1, 0, v), 1, 0, v) for v in model_fit.COMPARE_VOLTS]
     compare += [(name_of(0, code, v), 0, code, v) for code in model_fit.COMPARE_CODES for v in model_fit.COMPARE_VOLTS]
     points = fit_points if args.fit_only else fit_points + compare
@@ -203,19 +204,20 @@ def main():
     # FIT
     line = model_fit.line_inductance(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     wide = {v: measured[name_of(1, 0, v)] for v in wide_volts}
-    fine = {v: measured[name_of(0, model_fit.FIT_CODE, v)] for v in fine_volts}
+    fine = {v: measured[name_of(0, fit_code, v)] for v in fine_volts}
     curves = {"corner": corner, **model_fit.fit(wide, fine, taps, model_fit.tank_inductance(line))}
     curves["bus_tau_s"] = tau
     curves["bus_settle_s"] = model_fit.settle_time(curves, tau)
     curves["run"] = (f"bench/model.py at corner {corner}: transistor points of the extracted core, wide range at "
                      f"{', '.join(f'{v:g}' for v in wide_volts)} V and fine range at band code "
-                     f"{model_fit.FIT_CODE} at {', '.join(f'{v:g}' for v in fine_volts)} V "
+                     f"{fit_code} at {', '.join(f'{v:g}' for v in fine_volts)} V "
                      f"({SETTLE * 1e9:g} ns settling, {(STOP - SETTLE) * 1e9:g} ns window), band taps from the "
                      f"operating point, bus time constant from a band step of the ladder and tune blocks")
     (folder / "curves.json").write_text(json.dumps(curves, indent=1) + "\n")
     figures = {"fit_c0_ff": curves["c0_f"] * 1e15, "fit_tank_ph": curves["inductance_h"] * 1e12,
                "bus_tau_us": tau * 1e6, "bus_settle_us": curves["bus_settle_s"] * 1e6,
-               "tap0_v": taps[0], "tap31_v": taps[-1], "bus_at_fit_code_v": bus_at_fit_code}
+               "tap0_v": taps[0], "tap31_v": taps[-1], f"bus_at_code{model_fit.LADDER_CODES[0]}_v": bus_at_code,
+               "fit_code": fit_code}
     if args.fit_only:
         figures["ngspice_cpu_s"] = child_cpu_s()
         emit(figures)

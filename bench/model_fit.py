@@ -14,8 +14,7 @@ from sahwo.bandsearch import THRESHOLD_HZ, settle_wait_s
 COMPARE_VOLTS = (0.2, 0.6, 1.0)            # VTUNE, both ranges
 COMPARE_CODES = (0, 16, 31)
 FINE_VOLTS = (0.1, 0.4, 0.8, 1.1)          # fine-range fit points, VTUNE
-FIT_CODE = 8                               # band code of the fine-range fit points
-TAP_CODES = (8, 24)                        # wide fit points on these taps
+LADDER_CODES = (8, 24)                     # wide fit points on these taps; the fine points at the first
 KNOT_CLEARANCE = 0.01                      # V, least distance of a knot from a compared voltage
 VTUNE_RANGE = (0.1, 1.1)
 FINE_POINTS = len(FINE_VOLTS)
@@ -85,11 +84,28 @@ def compared_coarse_volts(taps):
     return tuple(sorted({*COMPARE_VOLTS, *(float(taps[code]) for code in COMPARE_CODES)}))
 
 
+def ladder_codes(taps):
+    """Codes of the two wide points on the ladder, each the nearest to LADDER_CODES whose tap clears
+    every compared voltage. The fine fit runs at the first."""
+    taps = check_taps(taps)
+    compared = compared_coarse_volts(taps)
+    chosen = []
+    for preferred, (low, high) in zip(LADDER_CODES, ((1, 15), (17, 30))):
+        for code in sorted(range(low, high + 1), key=lambda code: (abs(code - preferred), code)):
+            if min(abs(taps[code] - volts) for volts in compared) >= KNOT_CLEARANCE:
+                chosen.append(code)
+                break
+        else:
+            raise WaveformError(f"no tap of codes {low} to {high} clears the compared points by "
+                                f"{KNOT_CLEARANCE * 1e3:.0f} mV")
+    return tuple(chosen)
+
+
 def wide_volts(taps):
-    """Wide fit points and coarse knots: the ends, the taps of TAP_CODES, and midway from 0.2 V to tap 0."""
+    """Wide fit points and coarse knots: the ends, the taps of ladder_codes, and midway from 0.2 V to tap 0."""
     taps = check_taps(taps)
     knots = (VTUNE_RANGE[0], (COMPARE_VOLTS[0] + float(taps[COMPARE_CODES[0]])) / 2,
-             *(float(taps[code]) for code in TAP_CODES), VTUNE_RANGE[1])
+             *(float(taps[code]) for code in ladder_codes(taps)), VTUNE_RANGE[1])
     knots = tuple(sorted(round(v, 6) for v in knots))
     check_knots(knots, compared_coarse_volts(taps))
     return knots
@@ -113,10 +129,10 @@ def check_knots(knots, compared):
 
 
 def fit(wide, fine, taps, inductance):
-    """Curves from the wide points {VTUNE: Hz} and the fine points at FIT_CODE {VTUNE: Hz}.
+    """Curves from the wide points {VTUNE: Hz} and the fine points {VTUNE: Hz} at the first of ladder_codes.
 
     The gauge puts C_coarse at 0 at the lowest wide point and C_0 at the wide range's capacitance there.
-    The tap of FIT_CODE is a wide point, so the fine curve needs no interpolation of the coarse one.
+    The fine points' tap is a wide point, so the fine curve needs no interpolation of the coarse one.
     """
     taps = check_taps(taps)
     wide_v = np.array(wide_volts(taps))
@@ -130,7 +146,8 @@ def fit(wide, fine, taps, inductance):
 
     c0 = float(wide_c[0])
     coarse = wide_c - interpolate(wide_v, fine_v, fine_c) + fine_c[0] - wide_c[0]
-    tap_fit = round(float(taps[FIT_CODE]), 6)
+    fit_code = ladder_codes(taps)[0]
+    tap_fit = round(float(taps[fit_code]), 6)
     fine_curve = fine_c - c0 - coarse[list(wide_v).index(tap_fit)]
     for name, farads in (("fine", fine_curve), ("coarse", coarse)):
         if np.any(np.diff(farads) <= 0):
@@ -138,6 +155,7 @@ def fit(wide, fine, taps, inductance):
     if c0 + fine_curve.min() + coarse.min() <= 0:
         raise WaveformError("fitted capacitance is not positive")
     return {
+        "fit_code": fit_code,
         "inductance_h": float(inductance),
         "c0_f": c0,
         "fine": {"volts": [float(v) for v in fine_v], "farads": [float(c) for c in fine_curve]},

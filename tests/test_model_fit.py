@@ -33,7 +33,7 @@ def truth(vtune, coarse):
 
 def points():
     wide = {v: float(truth(v, v)) for v in model_fit.wide_volts(TAPS)}
-    fine = {v: float(truth(v, TAPS[model_fit.FIT_CODE])) for v in model_fit.FINE_VOLTS}
+    fine = {v: float(truth(v, TAPS[8])) for v in model_fit.FINE_VOLTS}
     return wide, fine
 
 
@@ -93,7 +93,8 @@ def test_fit_and_compared_points_are_disjoint():
     compared = model_fit.compared_coarse_volts(TAPS)
     assert len(knots) == model_fit.COARSE_POINTS
     assert knots == pytest.approx((0.1, 0.27, TAPS[8], TAPS[24], 1.1), abs=1e-6)
-    assert model_fit.FIT_CODE not in model_fit.COMPARE_CODES
+    assert model_fit.ladder_codes(TAPS) == (8, 24)
+    assert not set(model_fit.ladder_codes(TAPS)) & set(model_fit.COMPARE_CODES)
     assert not set(model_fit.fine_volts(TAPS)) & set(model_fit.COMPARE_VOLTS)
     for grid, points in ((knots, compared), (model_fit.FINE_VOLTS, model_fit.COMPARE_VOLTS)):
         for volts in points:
@@ -112,11 +113,25 @@ def test_knots_next_to_a_compared_point_fail(knots, compared, message):
         model_fit.check_knots(knots, compared)
 
 
-def test_tap_on_a_compared_voltage_fails():
-    # Taps shifted so that tap 24 lands on VTUNE 0.6 V
-    taps = [v - TAPS[24] + 0.6 for v in TAPS]
-    with pytest.raises(WaveformError, match="0.600 V is 0 mV"):
-        model_fit.wide_volts(taps)
+@pytest.mark.parametrize("code, moved", [(24, (8, 23)), (8, (7, 24)), (7, (8, 24))])
+def test_ladder_knot_moves_off_a_compared_voltage(code, moved):
+    # Taps shifted so that one of them lands 2 mV above VTUNE 0.6 V
+    taps = [v - TAPS[code] + 0.602 for v in TAPS]
+    assert model_fit.ladder_codes(taps) == moved
+    model_fit.check_knots(model_fit.wide_volts(taps), model_fit.compared_coarse_volts(taps))
+
+
+def test_ladder_knot_that_cannot_clear_fails(monkeypatch):
+    monkeypatch.setattr(model_fit, "KNOT_CLEARANCE", 0.2)
+    with pytest.raises(WaveformError, match="no tap of codes 1 to 15"):
+        model_fit.ladder_codes(TAPS)
+
+
+def test_fit_moves_the_fine_points_with_the_knot():
+    taps = [v - TAPS[8] + 0.602 for v in TAPS]
+    wide = {v: float(truth(v, v)) for v in model_fit.wide_volts(taps)}
+    fine = {v: float(truth(v, taps[7])) for v in model_fit.FINE_VOLTS}
+    assert model_fit.fit(wide, fine, taps, L_TANK)["fit_code"] == 7
 
 
 @pytest.mark.parametrize("bad", [math.nan, -24e9, 0.0])
