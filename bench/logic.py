@@ -47,7 +47,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--curves", default=str(ROOT / "model" / "curves"),
-                        help="folder of the model's fitted curves (tt.json, slow.json, fast.json)")
+                        help="folder of the model's fitted curves, CORNER.json for every corner")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     args = parser.parse_args()
 

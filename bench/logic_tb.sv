@@ -87,7 +87,7 @@ module logic_tb;
 
   real f_now = 24.0e9;
 
-  always @(BAND or RNG or TUNE_HOLD) begin : bus
+  always @(BAND or RNG or TUNE_HOLD or vtune_free) begin : bus
     real t;
     t = now_s();
     coarse_start = coarse_at(t);
@@ -212,7 +212,7 @@ module logic_tb;
   task automatic start_from(input logic en_in, input logic rng_in, input real vtune, input real ppm,
                             input string what);
     EN_IN = en_in; RNG_IN = rng_in; vtune_free = vtune; clk_ppm = ppm;
-    #1000;
+    #10000;
     run_search();
     check(CAL_DONE === 1'b1 && CAL_ERROR === 1'b0 && code_accepted(int'(BAND)),
           $sformatf("start with %s ends done on an accepted code (done %b, error %b, code %0d)",
