@@ -19,7 +19,7 @@ RECOUNT_MARGIN_HZ = COUNT_HZ                    # two counts of one frequency di
 
 # The search's threshold is typed here only. The RTL, the logic testbench and the documents carry
 # copies, which tests/test_bandsearch.py holds to this value.
-THRESHOLD_HZ = 23.994e9                         # one count and 50 ppm of 24 GHz below it, rounded to 6 MHz
+THRESHOLD_HZ = 23.994e9                         # 24.00 GHz less one count and 50 ppm, rounded down to the MHz
 
 CODES = 32
 BITS = (16, 8, 4, 2, 1)
