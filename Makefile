@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}'
-BLOCKS := sahwo_core sahwo_bias sahwo_ladder sahwo_tune sahwo_buffer
+BLOCKS := sahwo_core sahwo_bias sahwo_ref sahwo_ladder sahwo_tune sahwo_buffer
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/sahwo.toml
 CORNER ?= tt

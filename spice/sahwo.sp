@@ -1,8 +1,9 @@
 * Sahwo top level: line, core, bias, ladder, tuning control and buffer
-* Each varactor group's channel sits on VSS, on VOB, the 0.71 V output of a pMOS follower,
-* or on VOM, half of VOB.
-* The 32 band taps come from a string fed by a copy of IREF, so BAND = 0 selects the lowest
-* tap (highest frequency) and BAND = 31 the highest.
+* Each varactor group's channel sits on VSS, on VOB (0.683 V, held by the ladder's bandgap
+* reference, sahwo_ref) or on VOM, half of VOB.
+* The 32 band taps come from a string carrying the reference's current above an lv nMOS replica,
+* so they follow the varactors' threshold. BAND = 0 selects the lowest tap (highest frequency)
+* and BAND = 31 the highest.
 
 .subckt sahwo VDD VSS IREF VTUNE EN RNG BAND4 BAND3 BAND2 BAND1 BAND0 LOP LON
 xline VDD VSS p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 sahwo_line

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 20 {}
+L 4 80 20 -80 20 {}
+L 4 -80 20 -80 -60 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 -20 -80 -20 {}
+L 4 80 -40 100 -40 {}
+L 4 80 -20 100 -20 {}
+L 4 80 0 100 0 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=VDD dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VSS dir=inout}
+B 5 97.5 -42.5 102.5 -37.5 {name=ITAP dir=out}
+B 5 97.5 -22.5 102.5 -17.5 {name=VOB dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=VOM dir=out}
+T {VDD} -75 -46 0 0 0.2 0.2 {}
+T {VSS} -75 -26 0 0 0.2 0.2 {}
+T {ITAP} 75 -46 0 1 0.2 0.2 {}
+T {VOB} 75 -26 0 1 0.2 0.2 {}
+T {VOM} 75 -6 0 1 0.2 0.2 {}
+T {@symname} -40 -10 0 0 0.25 0.25 {}
+T {@name} -80 -80 0 0 0.2 0.2 {}
