@@ -122,12 +122,12 @@ C {lab_pin.sym} 1120 200 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {long, to limit its pull on P} 1140 230 0 0 0.2 0.2 {}
 
 T {REFERENCE OUTPUTS} -300 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=MPT l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=MPT l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 330 0 1 {name=l63 sig_type=std_logic lab=ITAP}
 C {lab_pin.sym} -220 300 0 0 {name=l64 sig_type=std_logic lab=P}
 C {lab_pin.sym} -180 270 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -180 300 0 1 {name=l66 sig_type=std_logic lab=VDD}
-T {one branch current into the band string} -280 360 0 0 0.2 0.2 {}
+T {two branch currents into the band string} -280 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=MPS l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 330 0 1 {name=l67 sig_type=std_logic lab=S}
 C {lab_pin.sym} 80 300 0 0 {name=l68 sig_type=std_logic lab=P}
