@@ -9,15 +9,17 @@ Sahwo reference loop gains, Tian's double injection in each loop
 
 VDD vdd 0 {vdd}
 
+* A resistor stands in for the band string, so ITAP sits near its 0.75 V.
+
 * BANDGAP LOOP
 xcore vdd 0 tap_core vob_core vom_core core_x core_y sahwo_ref_core
-RTAPC tap_core 0 40k
+RTAPC tap_core 0 30k
 VCORE core_y core_x dc 0 ac {vinj}
 ICORE 0 core_y dc 0 ac {iinj}
 
 * OFFSET LOOP
 xoffset vdd 0 tap_offset vob_offset offset_x offset_y sahwo_ref_offset
-RTAPO tap_offset 0 40k
+RTAPO tap_offset 0 30k
 VOFFSET offset_y offset_x dc 0 ac {vinj}
 IOFFSET 0 offset_y dc 0 ac {iinj}
 
