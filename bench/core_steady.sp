@@ -5,6 +5,7 @@ Sahwo drawn core on its line with the other blocks, steady point, wide range, VT
 .include harness.sp
 .include ../spice/sahwo_line.sp
 .include ../build/netlist/sahwo_bias.spice
+.include ../build/netlist/sahwo_ref.spice
 .include ../build/netlist/sahwo_ladder.spice
 .include ../build/netlist/sahwo_tune.spice
 .include ../build/netlist/sahwo_buffer.spice

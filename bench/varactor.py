@@ -18,6 +18,7 @@ NETLISTS = os.path.join(ROOT, "build", "netlist")
 CORE = os.path.join(NETLISTS, "sahwo_core.spice")
 LADDER = os.path.join(NETLISTS, "sahwo_ladder.spice")
 BIAS = os.path.join(NETLISTS, "sahwo_bias.spice")
+REFERENCE = os.path.join(NETLISTS, "sahwo_ref.spice")
 
 FREQ = 24e9
 AMPLITUDE = 0.55                      # V peak per side at the open end
@@ -43,12 +44,14 @@ HEADER = """.lib cornerMOSlv.lib {mos}
 .lib cornerMOShv.lib {mos}
 .lib cornerRES.lib {res}
 .lib cornerCAP.lib {cap}
+.lib cornerHBT.lib {hbt}
 .temp {temp}
 """
 
 LADDER_DECK = """ladder offsets at {corner}
 {header}
 .include {bias}
+.include {reference}
 .include {ladder}
 VDD VDD 0 {vdd}
 VGROUND VSS 0 0
@@ -232,7 +235,8 @@ def ladder_offsets(corner, workdir, names):
         return corner, {}
     folder = os.path.join(workdir, f"ladder_{corner}")
     prepare(folder, "ladder.sp", LADDER_DECK.format(
-        corner=corner, header=HEADER.format(mos=mos, res=res, cap=cap, temp=temp), bias=BIAS, ladder=LADDER,
+        corner=corner, header=HEADER.format(mos=mos, res=res, cap=cap, hbt=res.replace("res_", "hbt_"), temp=temp), bias=BIAS,
+        reference=REFERENCE, ladder=LADDER,
         vdd=vdd, bias_ports=" ".join(bias_ports), ladder_ports=" ".join(ladder_ports),
         probes=" ".join(f"v({name})" for name in names)))
     code, output = ngspice(folder, "ladder.sp")
@@ -266,7 +270,7 @@ def characterise(group, spec, corner, offsets, workdir):
     probes += [f"v({gate})" for gate in spec["gates"]]
     folder = os.path.join(workdir, f"group{group}_{corner}")
     prepare(folder, "group.sp", GROUP_DECK.format(
-        group=group, corner=corner, header=HEADER.format(mos=mos, res=res, cap=cap, temp=temp),
+        group=group, corner=corner, header=HEADER.format(mos=mos, res=res, cap=cap, hbt=res.replace("res_", "hbt_"), temp=temp),
         elements="\n".join(spec["elements"]), drive=drive, bus=spec["bus"], offset=offset, restore=restore,
         levels=" ".join(f"{level:.2f}" for level in BUS), stop=f"{STOP:g}", settle=f"{SETTLE:g}",
         vectors=" ".join(probes)))
