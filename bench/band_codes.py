@@ -1,4 +1,4 @@
-"""The fine range of every band code on the Verilog-A model at tt, slow and fast."""
+"""The fine range of every band code on the Verilog-A model at the five corners."""
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

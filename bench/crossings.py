@@ -8,16 +8,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 CONFIG = "build/records.toml"       # signoff/sahwo.toml with bench/records.toml (make build/records.toml)
-BENCHES = ["steady", "tune_wide", "tune_fine", "startup", "mode", "band"]
-# The band taps come from IREF through rppd, so the band's reach is run at its two ends too
-AT = {"band": ["--at", "code=0,31"]}
+# Each block's shortest bench: core and bias, start-up, reference and ladder, its loops, the tune
+# block through the band search, buffer
+BENCHES = ["steady", "startup", "ref_startup", "ref_loop", "bandcal", "buffer"]
+AT = {}
 
-# Slow and cold at high supply, fast and hot at low supply, and the passives against the transistors
+# The two corners of the specification's box that the five sign-off corners leave out: the
+# passives against the transistors at the supply that the sign-off corner of that process lacks
 CROSSINGS = {
-    "ss_cold_high": {"process": "ss", "vdd": 1.32, "temp": -40},
-    "ff_hot_low": {"process": "ff", "vdd": 1.08, "temp": 85},
-    "ff_wcs": {"process": "ff", "vdd": 1.32, "temp": 85, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
     "ss_bcs": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ff_wcs": {"process": "ff", "vdd": 1.32, "temp": 85, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
 }
 
 

@@ -458,7 +458,7 @@ def plot(path, groups, results):
         for corner in CORNERS:
             if (group, corner) in results:
                 rows = results[group, corner]
-                axis.plot(rows[:, 0], rows[:, 1], styles[corner], color=f"C{number}", linewidth=1.2)
+                axis.plot(rows[:, 0], rows[:, 1], linestyle=styles[corner], color=f"C{number}", linewidth=1.2)
     axis.axvspan(*TUNING, color="0.92", zorder=0)
     axis.set_xlabel("bus (V)")
     axis.set_ylabel("differential capacitance (fF)")

@@ -55,7 +55,7 @@ First review
    * - 7
      - The tail gate line is recharged by the diode current on every EN edge.
      - serious
-     - The gate line stays biased; EN opens series switches in the tails and buffer sinks.
+     - The gate line stays biased; EN opens series switches in the tails, and in the buffer it grounds the sinks' own gate bias, whose series switch left the follower stack for headroom (doc/notes/buffer-sink-saturation.md).
      - ``startup`` at 1.08 V, both temperatures
      - met (runs/signoff-6185327.md)
    * - 8

@@ -12,25 +12,28 @@ Every varactor group of build/netlist/sahwo_core.spice is driven at 24 GHz with 
 | 4 | VT | VOM | 6 | cap_cmim w=4.3u l=4.3u m=1 | sg13_lv_nmos w=1u l=0.3u ng=1 m=1 |
 | 5 | VT | VOB | 10 | cap_cmim w=16.4u l=16.4u m=1 | sg13_lv_nmos w=12u l=0.3u ng=12 m=1 |
 
-Offsets from an operating point of sahwo_ladder fed by sahwo_bias with 100 uA of IREF:
+Offsets from an operating point of sahwo_ladder fed by its reference and sahwo_bias with 100 uA of IREF, and each offset's largest move from its mean over the corners (flagged above 30 mV):
 
 | Corner | VOB | VOM |
 |---|---|---|
-| tt | 0.683 V | 0.342 V |
-| slow | 0.680 V | 0.340 V |
-| fast | 0.680 V | 0.340 V |
+| tt | 0.684 V | 0.342 V |
+| slow | 0.683 V | 0.342 V |
+| fast | 0.688 V | 0.344 V |
+| slow_high | 0.684 V | 0.342 V |
+| fast_low | 0.681 V | 0.341 V |
+| largest move | 3.9 mV | 2.0 mV |
 
 ## Step centres
 
-A flag marks a centre that moves more than 0.08 V from tt. A step that still rises by more than 5% of itself over the sweep's last 0.1 V is marked open, because its highest capacitance lies beyond the sweep and its centre then reads low. The swing is the capacitance change inside 0.1 to 1.1 V, and the lowest Q is over the whole sweep and all corners.
+A flag marks a centre that moves more than 0.08 V from tt, or more than 30 mV against the VSS-offset group on the same bus (the relative move, which stays small when every step follows the lv threshold alone). A step that still rises by more than 5% of itself over the sweep's last 0.1 V is marked open, because its highest capacitance lies beyond the sweep and its centre then reads low. The swing is the capacitance change inside 0.1 to 1.1 V, and the lowest Q is over the whole sweep and all corners.
 
-| Group | tt V | slow V | fast V | largest move V | swing tt / slow / fast fF | lowest Q | flag |
-|---|---|---|---|---|---|---|---|
-| 1 | 0.439 | 0.507 | 0.369 | 0.069 | 38.9 / 41.8 / 35.6 | 38 |  |
-| 2 | 1.160 | 1.231 | 1.077 | 0.083 | 18.9 / 15.0 / 23.6 | 39 | moves over 0.08 V |
-| 3 | 0.430 | 0.500 | 0.358 | 0.072 | 5.9 / 6.4 / 5.3 | 32 |  |
-| 4 | 0.791 | 0.865 | 0.708 | 0.082 | 0.8 / 0.7 / 0.8 | 17 | moves over 0.08 V |
-| 5 | 1.156 | 1.229 | 1.071 | 0.085 | 5.7 / 4.1 / 7.5 | 37 | moves over 0.08 V |
+| Group | tt V | slow V | fast V | slow_high V | fast_low V | largest move V | relative move V | swing tt / slow / fast / slow_high / fast_low fF | lowest Q | flag |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.439 | 0.507 | 0.369 | 0.505 | 0.372 | 0.069 | - | 38.9 / 41.8 / 35.6 / 41.1 / 36.3 | 37 |  |
+| 2 | 1.160 | 1.235 | 1.085 | 1.233 | 1.081 | 0.079 | 0.020 | 18.9 / 14.8 / 23.2 / 14.4 / 24.0 | 39 |  |
+| 3 | 0.430 | 0.500 | 0.358 | 0.497 | 0.363 | 0.072 | - | 5.9 / 6.4 / 5.3 / 6.2 / 5.5 | 30 |  |
+| 4 | 0.791 | 0.867 | 0.712 | 0.865 | 0.712 | 0.079 | 0.018 | 0.8 / 0.7 / 0.8 / 0.7 / 0.8 | 16 |  |
+| 5 | 1.156 | 1.233 | 1.079 | 1.231 | 1.075 | 0.082 | 0.022 | 5.7 / 4.0 / 7.4 / 3.9 / 7.7 | 36 | moves over 0.08 V |
 
 ## Step ends
 
@@ -39,22 +42,32 @@ A flag marks a centre that moves more than 0.08 V from tt. A step that still ris
 | 1 | tt | 28.0 | 76.8 | 35.2 | 74.1 | -1.0% | 0.2% |
 | 1 | slow | 26.6 | 75.3 | 31.0 | 72.8 | -1.2% | 0.2% |
 | 1 | fast | 29.9 | 78.2 | 40.1 | 75.6 | 0.7% | 0.2% |
+| 1 | slow_high | 26.4 | 74.2 | 30.7 | 71.8 | -1.2% | 0.2% |
+| 1 | fast_low | 30.2 | 79.5 | 40.5 | 76.7 | 0.8% | 0.2% |
 | 2 | tt | 22.3 | 66.4 | 22.4 | 41.2 | -1.6% | 1.0% |
-| 2 | slow | 21.8 | 65.5 | 21.9 | 36.8 | -1.2% | 1.0% |
-| 2 | fast | 22.7 | 67.5 | 22.9 | 46.3 | -2.0% | 0.9% |
+| 2 | slow | 21.8 | 65.5 | 21.9 | 36.6 | -1.2% | 1.0% |
+| 2 | fast | 22.7 | 67.5 | 22.9 | 45.9 | -2.0% | 0.9% |
+| 2 | slow_high | 21.7 | 64.2 | 21.8 | 36.1 | -1.2% | 0.9% |
+| 2 | fast_low | 22.9 | 68.9 | 23.0 | 46.9 | -2.0% | 0.9% |
 | 3 | tt | 6.0 | 13.3 | 7.1 | 12.9 | -1.2% | 0.2% |
 | 3 | slow | 5.8 | 13.2 | 6.4 | 12.8 | -1.2% | 0.2% |
 | 3 | fast | 6.2 | 13.4 | 7.8 | 13.1 | 0.5% | 0.2% |
+| 3 | slow_high | 5.7 | 12.8 | 6.3 | 12.5 | -1.2% | 0.2% |
+| 3 | fast_low | 6.3 | 13.8 | 7.9 | 13.4 | 0.6% | 0.2% |
 | 4 | tt | 2.1 | 3.0 | 2.1 | 2.9 | -1.2% | 0.4% |
 | 4 | slow | 2.1 | 3.0 | 2.1 | 2.9 | -0.9% | 0.4% |
 | 4 | fast | 2.1 | 3.0 | 2.1 | 2.9 | -1.6% | 0.4% |
+| 4 | slow_high | 2.1 | 2.9 | 2.1 | 2.8 | -0.9% | 0.4% |
+| 4 | fast_low | 2.2 | 3.1 | 2.2 | 3.0 | -1.6% | 0.4% |
 | 5 | tt | 8.2 | 21.9 | 8.2 | 13.9 | -1.2% | 0.9% |
-| 5 | slow | 8.1 | 21.7 | 8.1 | 12.2 | -0.9% | 0.8% |
-| 5 | fast | 8.3 | 22.2 | 8.4 | 15.9 | -1.4% | 0.8% |
+| 5 | slow | 8.1 | 21.7 | 8.1 | 12.1 | -0.9% | 0.8% |
+| 5 | fast | 8.3 | 22.2 | 8.4 | 15.7 | -1.5% | 0.8% |
+| 5 | slow_high | 8.0 | 21.2 | 8.0 | 11.9 | -0.9% | 0.8% |
+| 5 | fast_low | 8.4 | 22.7 | 8.4 | 16.1 | -1.4% | 0.8% |
 
 ## Checks
 
-- Gate mean against the bus over the measurement window: 0.64 mV at worst (limit 5 mV).
-- Flagged groups: 2, 4, 5.
+- Gate mean against the bus over the measurement window: 0.71 mV at worst (limit 5 mV).
+- Flagged: group 5.
 - Failed runs: none.
-- Wall time 124 s for 18 ngspice runs, 4 at once.
+- Wall time 217 s for 30 ngspice runs, 4 at once.
