@@ -68,7 +68,7 @@ def bus_deck():
     lines += [f"xband{bit} band{bit} bandb vdd 0 sg13g2_inv_1" for bit in range(5)]
     lines += ["xbias vdd 0 iref vbn sahwo_bias",
               f"xladder vdd 0 vbn {taps} vob vom sahwo_ladder",
-              f"xtune vdd 0 vtune rng en band4 band3 band2 band1 band0 {taps} vc eni sahwo_tune",
+              f"xtune vdd 0 vtune rng en band4 band3 band2 band1 band0 {taps} vc eni vom sahwo_tune",
               "", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               f"tran 0.1u {BUS_STOP:g} 0 0.5u", "wrdata bus v(vc)", ".endc", ".end", ""]
     return "\n".join(lines)

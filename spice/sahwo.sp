@@ -16,6 +16,6 @@ xladder VDD VSS vbn
 + vob vom sahwo_ladder
 xtune VDD VSS VTUNE RNG EN BAND4 BAND3 BAND2 BAND1 BAND0
 + t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ vc eni sahwo_tune
++ vc eni vom sahwo_tune
 xbuffer VDD VSS p0 n0 LOP LON eni vbn sahwo_buffer
 .ends sahwo

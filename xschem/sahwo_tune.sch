@@ -14,6 +14,7 @@ C {ipin.sym} -560 -190 0 0 {name=p6 lab=BAND[4:0]}
 C {ipin.sym} -560 -160 0 0 {name=p7 lab=TAP[31:0]}
 C {opin.sym} -560 -130 0 0 {name=p8 lab=VC}
 C {opin.sym} -560 -100 0 0 {name=p9 lab=ENI}
+C {iopin.sym} -560 -70 0 0 {name=p10 lab=VOM}
 
 T {CONTROL DECODE} -600 0 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -500 60 0 0 {name=xrng1 VDD=VDD VSS=VSS prefix=sg13g2_}
@@ -68,14 +69,14 @@ T {second wide-range switch, as wide as the first} 560 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MNS l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l308 sig_type=std_logic lab=WMID}
 C {lab_pin.sym} 980 -300 0 0 {name=l309 sig_type=std_logic lab=RNGB}
-C {lab_pin.sym} 1020 -270 0 1 {name=l310 sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 1020 -270 0 1 {name=l310 sig_type=std_logic lab=VOM}
 C {lab_pin.sym} 1020 -300 0 1 {name=l311 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l312 sig_type=std_logic lab=WMID}
 C {lab_pin.sym} 1180 -300 0 0 {name=l313 sig_type=std_logic lab=RNGT}
-C {lab_pin.sym} 1220 -270 0 1 {name=l314 sig_type=std_logic lab=FILT}
+C {lab_pin.sym} 1220 -270 0 1 {name=l314 sig_type=std_logic lab=VOM}
 C {lab_pin.sym} 1220 -300 0 1 {name=l315 sig_type=std_logic lab=VDD}
-T {fine range: holds the middle on FILT, sized like MNF and MPF; it carries only the first switch's leakage} 960 -240 0 0 0.2 0.2 {}
+T {fine range: holds the middle on VOM, a held level below every tap's switch threshold, so that the first switch's leakage with VTUNE above VDD goes to the offset and not into the selected tap} 960 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MNF l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l21 sig_type=std_logic lab=TREE}
 C {lab_pin.sym} -20 -120 0 0 {name=l22 sig_type=std_logic lab=RNGB}
