@@ -4,17 +4,17 @@ Sahwo is a 24 GHz distributed standing-wave VCO hard macro on IHP SG13G2, the ch
 
 ```
  IREF -> [sahwo_bias] -- tail gate line (always biased) ---------------+
-                                                  EN series switches  |
- VDD --short==sahwo_line (20 RLGC sections)=================open==[sahwo_buffer]==> LOP/LON
-               pairs at 55, 70, 85, 100 % from the short   [sahwo_core]      ^ ENI
- VDD -> [sahwo_ladder] -- offsets and 32 band taps -> [sahwo_tune] <- RNG, BAND[4:0], EN, VTUNE
+                                     EN series switches in the tails  |
+ VDD --short==sahwo_line (20 RLGC sections)=================open==[sahwo_buffer]==> route ==> LOP/LON
+               pairs at 55, 70, 85, 100 % from the short   [sahwo_core]      ^ ENI (sink bias)
+ [sahwo_ref] -> [sahwo_ladder] -- VOB, VOM and 32 band taps -> [sahwo_tune] <- RNG, BAND[4:0], EN, VTUNE
 ```
 
 ## Results
 
 The datasheet (doc/datasheet.md) gives the pins, the results and the main curves.
 
-`sahwo_core` (the pairs, EN switches, tails and varactor groups) is drawn in Magic and passes DRC and LVS (`signoff run signoff/sahwo_core.toml`); every bench simulates its capacitance-only extraction. The line, bias, ladder, tune and buffer blocks are simulated from their schematics, with junction areas from the kit's device subcircuits.
+`sahwo_core` (the pairs, EN switches, tails and varactor groups) is drawn in Magic and passes DRC and LVS (`signoff run signoff/sahwo_core.toml`); every bench simulates its capacitance-only extraction. The line, bias, reference, ladder, tune and buffer blocks are simulated from their schematics, with junction areas from the kit's device subcircuits.
 
 Every figure below comes from the sign-off run runs/signoff-ba723ac.md, worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C) and, where the specification asks, over temperature and six fixed-seed mismatch samples, unless a corner is named. "Extracted" means the core's extracted netlist with the other blocks' schematics.
 
@@ -67,13 +67,13 @@ Both targets first use pip to install the packages in `requirements.txt` and the
 
 `.ci/run` installs the Python packages and the tools' check, and runs `make tests`. In a fresh clone of commit ba723ac beside the shared lock, with an empty HOME, it took 2920 s (49 min) of wall time on this machine's 8 cores, ending in SIGNOFF PASS for signoff/sahwo.toml and SIGNOFF OPEN for signoff/sahwo_core.toml, whose one open row is on the pending list (runs/signoff-ba723ac.md). The spec check took 2247 s and the three faults 552 s, of which the model's fault reruns the model bench at every corner. CI aims at 30 minutes and is 19 minutes over it, an unmet aim on the pending list.
 
-Longer jobs are make targets whose records go to `runs/`: `make varactor` characterises every varactor group of the core against its bus at all three corners, `make bands` runs the band codes, `make crossings` the crossings of supply, temperature and the passives, and `make settling` one point against a 20 ns run. `make model-curves` fits the Verilog-A model at the three corners (model/curves, committed), and `make chirps` and `make band-codes` sweep VTUNE and every band code on the model (doc/model.md). `make layout` draws the core (build/layout/sahwo_core.gds) and `make extracted` writes its extracted netlist, with each set of parallel fingers as one instance (doc/notes/extracted-core-cpu.md).
+Longer jobs are make targets whose records go to `runs/`: `make varactor` characterises every varactor group of the core against its bus at the five corners and prints the offsets there, `make bands` runs the band codes, `make crossings` the two corners of the specification's box that the five sign-off corners leave out, and `make settling` one point against a 20 ns run. `make model-curves` fits the Verilog-A model at the five corners (model/curves, committed), and `make chirps` and `make band-codes` sweep VTUNE and every band code on the model (doc/model.md). `make layout` draws the core (build/layout/sahwo_core.gds) and `make extracted` writes its extracted netlist, with each set of parallel fingers as one instance (doc/notes/extracted-core-cpu.md).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: core, bias, ladder, tune, buffer |
+| xschem/ | leaf schematics: core, bias, reference, ladder, tune, buffer |
 | layout/ | the core's Magic Tcl script and the extracted netlist's finger merge |
 | spice/ | top level `sahwo`, the line model `sahwo_line` and the bench load `sahwo_load` |
 | bench/ | ngspice decks with their Python post scripts, Icarus testbenches of the band calibration |
