@@ -15,39 +15,40 @@ C {ipin.sym} -400 -160 0 0 {name=p8 lab=VBN}
 T {FOLLOWERS} -40 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1
 l=0.13u
-w=24u
-ng=12
+w=26u
+ng=13
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {24u as before: the line's open end keeps its 22 fF per side and its frequency} 60 -260 0 0 0.15 0.15 {}
+T {26u: 10 mV less VGS at slow gives the sinks their drain margin, for 1.7 fF more per side on the line's open end} 60 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M2
 l=0.13u
-w=24u
-ng=12
+w=26u
+ng=13
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 T {as M1} 460 -260 0 0 0.15 0.15 {}
 T {SINKS} -40 -130 0 0 0.3 0.3 {}
-T {The sinks sit straight under the followers, so their drains get the whole of VDD less the follower's VGS.
-At 50 uA/um and L = 0.26u their saturation voltage is 0.23 V at the slow corner, against 0.29 V for the
-VBN-biased 0.5u devices, and their drains load LOP and LON with about 35 fF each.} -40 -100 0 0 0.15 0.15 {}
+T {The sinks sit straight under the followers, so their drains get only VDD less the follower's VGS,
+0.24 V at slow and -40 C. At L = 0.13u and 25 uA/um their saturation voltage is 0.19 V there and 0.22 V
+at 85 C, where L = 0.26u at 50 uA/um had 0.23 and 0.29 V. Wider sinks would lower it further, but their
+drain capacitance slows the pull-down that sets the swing at slow and 85 C.} -40 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M5
-l=0.26u
-w=50u
-ng=25
+l=0.13u
+w=70u
+ng=35
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {2.5 mA at 25 times the diode, 2.1 to 2.9 mA over corners with DIBL} 60 -20 0 0 0.15 0.15 {}
+T {35 fingers of MD, 1.75 mA; 1.74 to 2.2 mA over corners at rest} 60 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=M6
-l=0.26u
-w=50u
-ng=25
+l=0.13u
+w=70u
+ng=35
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -83,22 +84,36 @@ spiceprefix=X
 T {100 uA at 0.66 V source-gate at slow, leaves MR 0.38 V} 860 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPS
 l=0.5u
-w=20u
-ng=10
+w=10u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {same as MPD, 100 uA into the diode} 1260 -260 0 0 0.15 0.15 {}
+T {half of MPD, 50 uA into the replica} 1260 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=MD
-l=0.26u
+l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {one sink finger at 50 uA/um} 1260 0 0 0 0.15 0.15 {}
+T {one sink finger. Its drain sits at the replica follower's source, the sinks' own drain level, so
+DIBL at L = 0.13u does not move the ratio. A plain diode held it at 0.70 V and gave 1.9 instead of 2.5 mA at slow.} 1260 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -60 0 0 {name=MF
+l=0.13u
+w=0.74u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {replica follower, M1 scaled by 1/35 with its gate at VDD like the line's DC level} 1260 -120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 -90 2 0 {name=l53 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 1180 -60 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -60 2 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -30 2 0 {name=l56 sig_type=std_logic lab=replica_source}
 T {ENABLE} 1600 -320 0 0 0.3 0.3 {}
 T {EN low stops the reference, lifts the mirror gate to VDD and grounds the sink gates,
 so the buffer draws only leakage. The outputs then float up towards VDD (0.86 V at slow).} 1600 -290 0 0 0.15 0.15 {}
@@ -170,7 +185,7 @@ C {lab_pin.sym} 1220 -230 2 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -200 0 0 {name=l30 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 1220 -200 2 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -170 2 0 {name=l32 sig_type=std_logic lab=sink_gate}
-C {lab_pin.sym} 1220 30 2 0 {name=l33 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 1220 30 2 0 {name=l33 sig_type=std_logic lab=replica_source}
 C {lab_pin.sym} 1180 60 0 0 {name=l34 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 1220 60 2 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 90 2 0 {name=l36 sig_type=std_logic lab=VSS}
