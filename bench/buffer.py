@@ -64,9 +64,10 @@ if instance_size(sink_lines[0]) != instance_size(replica_lines[0]):
 
 # AT REST
 rest = printed("rest.txt", ["v(vdd)", "v(xdut.xbuffer.sink_gate)"] + list(SINKS.values()) +
-               [device(name, "vdss") for name in ("xm5.nsg13_lv_nmos", "xm6.nsg13_lv_nmos")])
+               [device(f"x{sink}.nsg13_lv_nmos", value) for sink in SINKS for value in ("vdss", "ids")])
 supply = rest["v(vdd)"]
 rest_margin = min(rest[drain] - rest[device(f"x{sink}.nsg13_lv_nmos", "vdss")] for sink, drain in SINKS.items())
+rest_current = min(rest[device(f"x{sink}.nsg13_lv_nmos", "ids")] for sink in SINKS)
 
 # RUNNING
 wave = load(os.path.join(folder, "buffer.txt"))
@@ -117,13 +118,14 @@ if off["v(en)"] > 0.1 * supply:
 off_current = sum(abs(off[device(name, "ids")]) for name in OFF)
 
 figures.update({
-    "sink_margin_mv": min(running) * 1e3,
-    "sink_rest_margin_mv": rest_margin * 1e3,
+    "sink_margin_mv": rest_margin * 1e3,
+    "sink_running_margin_mv": min(running) * 1e3,
     "sink_trough_margin_mv": min(trough) * 1e3,
-    "sink_vdss_mv": max(vdss) * 1e3,
-    "sink_rest_vdss_mv": rest[device("xm5.nsg13_lv_nmos", "vdss")] * 1e3,
+    "sink_vdss_mv": max(rest[device(f"x{sink}.nsg13_lv_nmos", "vdss")] for sink in SINKS) * 1e3,
+    "sink_running_vdss_mv": max(vdss) * 1e3,
     "sink_knee_mv": knee_voltage * 1e3,
-    "sink_ma": min(sink_current) * 1e3,
+    "sink_ma": rest_current * 1e3,
+    "sink_running_ma": min(sink_current) * 1e3,
     "buffer_power_mw": buffer_power * 1e3,
     "buffer_off_ua": off_current * 1e6,
 })

@@ -8,7 +8,7 @@ VENB enb 0 0
 * sink's own gate voltage. The post script fails if its size differs from the simulated M5.
 VKNEEG knee_gate 0 0
 VKNEED knee_drain 0 0
-XKNEE knee_drain knee_gate 0 0 sg13_lv_nmos w=50u l=0.26u ng=25 m=1
+XKNEE knee_drain knee_gate 0 0 sg13_lv_nmos w=70u l=0.13u ng=35 m=1
 
 .control
 set wr_singlescale
