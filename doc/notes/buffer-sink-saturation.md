@@ -30,7 +30,7 @@ The earlier sinks were 50 um by 0.26 um at 50 uA/um, biased by ratio against a p
 - The sinks are 70 um wide, 25 uA/um. Wider sinks lower `vdss` further, but they cost swing. At slow and 85 C the swing is slew-limited: on the falling half the sink alone discharges the pin, the route and the load, so the swing follows the sink current over that node's capacitance, and a sink's drain and overlap capacitance add to it. Sinks of 120 um at 1.8 mA gave 63 mV at rest and only 438 mVpp at the divider.
 - The followers are 26 um instead of 24 um. This lowers their VGS by 10 mV at slow, at the cost of more load on the line's open end (next section).
 
-The sizing runs at slow, all with the replica bias except the first. Each used the buffer bench on a scratch copy of the configuration that pointed at a hand-edited buffer netlist (kept in build/ only). Runs marked with a dash were made at 85 C alone.
+The sizing runs at slow are below, all with the replica bias except the first, which is the buffer bench at the parent commit. The others ran the buffer bench on hand-edited buffer netlists, kept in build/ only. A dash marks a run made at 85 C alone.
 
 | Followers | Sinks | Sink current at rest, slow, 85 C | Margin at rest, -40 C | Margin at rest, 85 C | Divider swing, 85 C |
 |---|---|---|---|---|---|
