@@ -22,6 +22,9 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) $(XSCHEM_FLAGS) -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/netlist/$*.log; exit 1; }
 
+# The ladder's netlist carries the reference it places
+build/netlist/sahwo_ladder.spice: xschem/sahwo_ref.sch xschem/sahwo_ref.sym
+
 # PYTHON PACKAGES
 # Editable, so that the bench scripts always measure with the working tree's sahwo.
 install:
