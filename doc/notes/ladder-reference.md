@@ -10,7 +10,7 @@ The supply reached VOB through the follower's feed resistor, and nothing in the 
 
 ## Fix
 The ladder now holds its own reference, sahwo_ref, and the string sits on a replica of the varactors:
-- A current-mode bandgap (pnpMPA, 1 to 8, rppd R1 and R2) sets a branch current of about 12 uA at 27 C. Its amplifier is biased from the bandgap itself, and a start-up pulls the mirror gates down until the pnps conduct. R2B is 2% shorter than R2A, so with both pnps off the amplifier always raises the current.
+- A current-mode bandgap (pnpMPA, 1 to 8, rppd R1 and R2) sets a branch current of about 12 uA at 27 C. Its amplifier is biased from the bandgap itself, and a start-up pulls the mirror gates down until the pnps conduct. R2B is 2% shorter than R2A, so with both pnps off the amplifier always raises the current. The ratio is now 1 to 24, and the start-up now waits until Q1 conducts (Reference offsets under mismatch, and a start-up that waits for the pnps).
 - One branch current flows through two equal rppd (RS1, RS0), which gives S = 0.683 V and its half SH. A slow amplifier compares VOM, the half of VOB made by the 2 k + 2 k divider, with SH and drives the gate of the 400 um by 0.5 um follower, which is fed by 1.3 k of rppd from VDD. Its 15 pF output cap sets the loop's crossover at 3 to 6 kHz, so the bandgap and the amplifier are far below the follower's own noise at 1 MHz.
 - Two branch currents flow down the string of 31 rppd of 500 ohm and a 5.2 k base into an lv nMOS of 80 um by 0.3 um at 0.1 uA a square. T0 then follows the varactors' threshold (+0.10 V at slow, -0.09 V at fast), and the step is the current times rppd, about 12 mV at every corner. T0 sees about 6 kohm, as in the first ladder.
 
