@@ -92,6 +92,8 @@ The band search and the noise of the offsets at tt, this circuit from `signoff s
 | Ladder term at 1 MHz, dBc/Hz (pnoise) | -99.88 | -99.92 |
 | Leeson estimate at 1 MHz, dBc/Hz (pnoise) | -95.50 | -95.52 |
 
+The whole macro draws 13.48 mW at tt against the 24 mW row (`signoff sim -j 2 signoff/sahwo.toml steady --corner tt`, build/sim/steady_tt). The reference itself draws 6 uA more than before (MY and the comparator).
+
 A DC operating point of the reference and ladder alone lands in the right state at every corner (VOB 0.679 to 0.690 V), as the transient does, so the benches that start from the operating point see the same levels.
 
 ## Not done
