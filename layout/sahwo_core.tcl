@@ -7,12 +7,15 @@ set pair_nodes {0 3 6 9}
 set tail_fingers 28                      ;# 50 uA each, from the bias unit
 
 # varactor groups: line node, coupler side (um), device width (um, 1 um fingers), bias bus, offset net
+# Fine VSS group on a 15.4 um coupler: the wider gate swing spreads its step, which lifts the low
+# end of the fine range at slow_high. Fine VOB group at 10 fingers, so that its step near 1.0 V at
+# fast_low stays under 450 MHz/V. The one-finger fine group on VOM is gone: it added about 20 MHz/V
+# to the peak at slow and bowed the fine curve at slow_high.
 set groups {
     {2  37.0 42 VC VSS}
     {4  30.1 38 VC VOB}
-    {0  11.4  7 VT VSS}
-    {6   4.3  1 VT VOM}
-    {10 16.4 12 VT VOB}
+    {0  15.4  7 VT VSS}
+    {10 15.0 10 VT VOB}
 }
 
 set ports {VSS VC VT ENI VBN VOB VOM}   ;# then P_10_ to P_0_ and N_10_ to N_0_, as in the schematic

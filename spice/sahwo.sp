@@ -1,6 +1,6 @@
 * Sahwo top level: line, core, bias, ladder, tuning control and buffer
-* Each varactor group's channel sits on VSS, on VOB (0.683 V, held by the ladder's bandgap
-* reference, sahwo_ref) or on VOM, half of VOB.
+* Each varactor group's channel sits on VSS or on VOB (0.683 V, held by the ladder's bandgap
+* reference, sahwo_ref). VOM, half of VOB, still reaches the core's port, but no group sits on it.
 * The 32 band taps come from a string carrying the reference's current above an lv nMOS replica,
 * so they follow the varactors' threshold. BAND = 0 selects the lowest tap (highest frequency)
 * and BAND = 31 the highest.

@@ -70,10 +70,10 @@ C {lab_pin.sym} 430 -320 0 1 {name=l31 sig_type=std_logic lab=VOB}
 C {lab_pin.sym} 430 -350 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {varactor, channel on its offset} 350 -305 0 0 0.2 0.2 {}
 T {GROUP 3: fine, offset on VSS, line node 0} 540 -410 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -350 0 0 {name=CA3[1:0] model=cap_cmim w=11.4u l=11.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -350 0 0 {name=CA3[1:0] model=cap_cmim w=15.4u l=15.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -380 0 0 {name=l33 sig_type=std_logic lab=P[0],N[0]}
 C {lab_pin.sym} 600 -320 0 0 {name=l34 sig_type=std_logic lab=GA3,GB3}
-T {coupler about six times the group} 540 -305 0 0 0.2 0.2 {}
+T {15.4 um coupler: more gate swing spreads the step and lifts the low end at slow_high} 540 -305 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -350 0 0 {name=RB3[1:0] w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -380 0 0 {name=l35 sig_type=std_logic lab=GA3,GB3}
 C {lab_pin.sym} 720 -320 0 0 {name=l36 sig_type=std_logic lab=VT}
@@ -84,23 +84,8 @@ C {lab_pin.sym} 840 -350 0 0 {name=l38 sig_type=std_logic lab=GA3,GB3}
 C {lab_pin.sym} 880 -320 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -350 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {varactor, channel on its offset} 800 -305 0 0 0.2 0.2 {}
-T {GROUP 4: fine, offset on VOM, half of VOB, line node 6} 990 -410 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1050 -350 0 0 {name=CA4[1:0] model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1050 -380 0 0 {name=l41 sig_type=std_logic lab=P[6],N[6]}
-C {lab_pin.sym} 1050 -320 0 0 {name=l42 sig_type=std_logic lab=GA4,GB4}
-T {coupler about six times the group} 990 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1170 -350 0 0 {name=RB4[1:0] w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1170 -380 0 0 {name=l43 sig_type=std_logic lab=GA4,GB4}
-C {lab_pin.sym} 1170 -320 0 0 {name=l44 sig_type=std_logic lab=VT}
-T {41 kohm from the VTUNE} 1110 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1310 -350 0 0 {name=MV4[1:0] l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1330 -380 0 1 {name=l45 sig_type=std_logic lab=VOM}
-C {lab_pin.sym} 1290 -350 0 0 {name=l46 sig_type=std_logic lab=GA4,GB4}
-C {lab_pin.sym} 1330 -320 0 1 {name=l47 sig_type=std_logic lab=VOM}
-C {lab_pin.sym} 1330 -350 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {one finger: more of this step lifts the peak gain at slow} 1250 -305 0 0 0.2 0.2 {}
 T {GROUP 5: fine, offset on the VOB follower, line node 10} -360 90 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=CA5[1:0] model=cap_cmim w=16.4u l=16.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=CA5[1:0] model=cap_cmim w=15.0u l=15.0u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 120 0 0 {name=l49 sig_type=std_logic lab=P[10],N[10]}
 C {lab_pin.sym} -300 180 0 0 {name=l50 sig_type=std_logic lab=GA5,GB5}
 T {coupler about six times the group} -360 195 0 0 0.2 0.2 {}
@@ -108,9 +93,9 @@ C {sg13g2_pr/rppd.sym} -180 150 0 0 {name=RB5[1:0] w=0.5u l=80u model=rppd body=
 C {lab_pin.sym} -180 120 0 0 {name=l51 sig_type=std_logic lab=GA5,GB5}
 C {lab_pin.sym} -180 180 0 0 {name=l52 sig_type=std_logic lab=VT}
 T {41 kohm from the VTUNE} -240 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 150 0 0 {name=MV5[1:0] l=0.3u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 150 0 0 {name=MV5[1:0] l=0.3u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 120 0 1 {name=l53 sig_type=std_logic lab=VOB}
 C {lab_pin.sym} -60 150 0 0 {name=l54 sig_type=std_logic lab=GA5,GB5}
 C {lab_pin.sym} -20 180 0 1 {name=l55 sig_type=std_logic lab=VOB}
 C {lab_pin.sym} -20 150 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {12 fingers: its step sits above 1.1 V at slow, so it is made larger to lift the top of the range} -100 195 0 0 0.2 0.2 {}
+T {10 fingers: its step sits near 1.0 V at fast_low, where 12 gave 482 MHz/V} -100 195 0 0 0.2 0.2 {}
