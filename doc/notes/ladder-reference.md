@@ -51,7 +51,11 @@ Holding VOB still does not straighten the wide curve at slow_high. The curve bow
 
 The row needs VOB about 75 mV above its typical value at slow_high, while slow, at the same temperature and 1.08 V, meets it at 0.683 V (2.19%). The ladder cannot give both that and offsets within 30 mV of their mean, so the choice between them, or a change to the VOB groups, is left open.
 
-## Still open: largest fine gain at fast_low
+The offsets stay where they are. Three attempts on the coarse groups and the tail did not meet the row without breaking slow or fast_low, and it stays unmet at 3.73% (doc/notes/core-groups-five-corners.md).
+
+## Largest fine gain at fast_low
 At fast_low the last fine step (VTUNE 1.0 to 1.1 V, above the 1.08 V supply) is 53 MHz, 528 MHz/V against 450. This is not the offsets: with ideal taps at 0.38 V, `tune_fine_code` at code 4 read 498 MHz/V with VOB at 0.593 V and 490 MHz/V with VOB at 0.683 V (scratch configurations). The leakage of the range switches into the selected tap adds the rest. On 65a991a, whose taps had twice the resistance, the band bench at code 9 read the coarse bus at 0.3852 V at VTUNE 1.0 V and 0.3888 V at 1.1 V, and tune_fine read 565 MHz/V.
+
+Met by resizing the fine groups: 434 MHz/V at fast_low (code 7), with the fine linearity at slow_high brought from 3.25% to 2.24% at the same time (doc/notes/core-groups-five-corners.md).
 
 The scratch configurations and the hand-run decks (ideal offsets, the first ladder's netlist) lived under build/ and were not kept.
