@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 CONFIG = "build/records.toml"       # signoff/sahwo.toml with bench/records.toml (make build/records.toml)
@@ -19,6 +20,17 @@ CROSSINGS = {
     "ss_bcs": {"process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
     "ff_wcs": {"process": "ff", "vdd": 1.32, "temp": 85, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
 }
+
+
+def typical_only(paths=("signoff/sahwo.limits.toml", "signoff/sahwo.toml")):
+    """Rows that the configuration judges at tt alone, which a crossing does not judge."""
+    names = set()
+    for path in paths:
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                if row.get("corners") == ["tt"]:
+                    names.add(row["name"])
+    return names
 
 
 def corner_block(name, settings):
@@ -66,11 +78,17 @@ def main():
         lines.append(f"| {name} | {settings['process']} | {settings['vdd']} V | {settings['temp']} C | "
                      f"{settings.get('res', 'typ')} |")
     failed = 0
+    skipped = typical_only()
     for bench, corner, code, output in results:
         lines += ["", f"## {bench} at {corner}", ""]
         figures = [line for line in output.splitlines() if re.match(rf"{bench} {corner}\b", line)]
         rows = [line for line in output.splitlines() if line.startswith("row ")]
-        if code != 0 or not figures:
+        missed = [row for row in rows if ", missed" in row]
+        # A row of the typical corner alone misses at a crossing by construction
+        only_typical = code != 0 and missed and all(row[4:].split(",")[0] in skipped for row in missed)
+        rows = [row + " (a row of tt alone, not judged at a crossing)" if row in missed and only_typical else row
+                for row in rows]
+        if (code != 0 and not only_typical) or not figures:
             failed += 1
             lines.append(f"The run failed (exit {code}):")
             lines += ["```"] + output.strip().splitlines()[-20:] + ["```"]

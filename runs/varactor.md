@@ -8,20 +8,19 @@ Every varactor group of build/netlist/sahwo_core.spice is driven at 24 GHz with 
 |---|---|---|---|---|---|
 | 1 | VC | VSS | 2 | cap_cmim w=37.0u l=37.0u m=1 | sg13_lv_nmos w=42u l=0.3u ng=42 m=1 |
 | 2 | VC | VOB | 4 | cap_cmim w=30.1u l=30.1u m=1 | sg13_lv_nmos w=38u l=0.3u ng=38 m=1 |
-| 3 | VT | VSS | 0 | cap_cmim w=11.4u l=11.4u m=1 | sg13_lv_nmos w=7u l=0.3u ng=7 m=1 |
-| 4 | VT | VOM | 6 | cap_cmim w=4.3u l=4.3u m=1 | sg13_lv_nmos w=1u l=0.3u ng=1 m=1 |
-| 5 | VT | VOB | 10 | cap_cmim w=16.4u l=16.4u m=1 | sg13_lv_nmos w=12u l=0.3u ng=12 m=1 |
+| 3 | VT | VSS | 0 | cap_cmim w=15.4u l=15.4u m=1 | sg13_lv_nmos w=7u l=0.3u ng=7 m=1 |
+| 5 | VT | VOB | 10 | cap_cmim w=15.0u l=15.0u m=1 | sg13_lv_nmos w=10u l=0.3u ng=10 m=1 |
 
 Offsets from an operating point of sahwo_ladder fed by its reference and sahwo_bias with 100 uA of IREF, and each offset's largest move from its mean over the corners (flagged above 30 mV):
 
 | Corner | VOB | VOM |
 |---|---|---|
 | tt | 0.684 V | 0.342 V |
-| slow | 0.683 V | 0.342 V |
-| fast | 0.688 V | 0.344 V |
-| slow_high | 0.684 V | 0.342 V |
-| fast_low | 0.681 V | 0.341 V |
-| largest move | 3.9 mV | 2.0 mV |
+| slow | 0.679 V | 0.340 V |
+| fast | 0.690 V | 0.345 V |
+| slow_high | 0.681 V | 0.340 V |
+| fast_low | 0.684 V | 0.342 V |
+| largest move | 6.6 mV | 3.3 mV |
 
 ## Step centres
 
@@ -30,10 +29,9 @@ A flag marks a centre that moves more than 0.08 V from tt, or more than 30 mV ag
 | Group | tt V | slow V | fast V | slow_high V | fast_low V | largest move V | relative move V | swing tt / slow / fast / slow_high / fast_low fF | lowest Q | flag |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 1 | 0.439 | 0.507 | 0.369 | 0.505 | 0.372 | 0.069 | - | 38.9 / 41.8 / 35.6 / 41.1 / 36.3 | 37 |  |
-| 2 | 1.160 | 1.235 | 1.085 | 1.233 | 1.081 | 0.079 | 0.020 | 18.9 / 14.8 / 23.2 / 14.4 / 24.0 | 39 |  |
-| 3 | 0.430 | 0.500 | 0.358 | 0.497 | 0.363 | 0.072 | - | 5.9 / 6.4 / 5.3 / 6.2 / 5.5 | 30 |  |
-| 4 | 0.791 | 0.867 | 0.712 | 0.865 | 0.712 | 0.079 | 0.018 | 0.8 / 0.7 / 0.8 / 0.7 / 0.8 | 16 |  |
-| 5 | 1.156 | 1.233 | 1.079 | 1.231 | 1.075 | 0.082 | 0.022 | 5.7 / 4.0 / 7.4 / 3.9 / 7.7 | 36 | moves over 0.08 V |
+| 2 | 1.160 | 1.230 | 1.087 | 1.230 | 1.084 | 0.076 | 0.013 | 18.9 / 15.0 / 23.1 / 14.6 / 23.9 | 39 |  |
+| 3 | 0.439 | 0.507 | 0.370 | 0.505 | 0.373 | 0.069 | - | 6.4 / 6.9 / 5.8 / 6.7 / 6.0 | 29 |  |
+| 5 | 1.156 | 1.228 | 1.082 | 1.228 | 1.078 | 0.079 | 0.018 | 4.7 / 3.4 / 6.1 / 3.3 / 6.3 | 34 |  |
 
 ## Step ends
 
@@ -45,29 +43,24 @@ A flag marks a centre that moves more than 0.08 V from tt, or more than 30 mV ag
 | 1 | slow_high | 26.4 | 74.2 | 30.7 | 71.8 | -1.2% | 0.2% |
 | 1 | fast_low | 30.2 | 79.5 | 40.5 | 76.7 | 0.8% | 0.2% |
 | 2 | tt | 22.3 | 66.4 | 22.4 | 41.2 | -1.6% | 1.0% |
-| 2 | slow | 21.8 | 65.5 | 21.9 | 36.6 | -1.2% | 1.0% |
-| 2 | fast | 22.7 | 67.5 | 22.9 | 45.9 | -2.0% | 0.9% |
-| 2 | slow_high | 21.7 | 64.2 | 21.8 | 36.1 | -1.2% | 0.9% |
-| 2 | fast_low | 22.9 | 68.9 | 23.0 | 46.9 | -2.0% | 0.9% |
-| 3 | tt | 6.0 | 13.3 | 7.1 | 12.9 | -1.2% | 0.2% |
-| 3 | slow | 5.8 | 13.2 | 6.4 | 12.8 | -1.2% | 0.2% |
-| 3 | fast | 6.2 | 13.4 | 7.8 | 13.1 | 0.5% | 0.2% |
-| 3 | slow_high | 5.7 | 12.8 | 6.3 | 12.5 | -1.2% | 0.2% |
-| 3 | fast_low | 6.3 | 13.8 | 7.9 | 13.4 | 0.6% | 0.2% |
-| 4 | tt | 2.1 | 3.0 | 2.1 | 2.9 | -1.2% | 0.4% |
-| 4 | slow | 2.1 | 3.0 | 2.1 | 2.9 | -0.9% | 0.4% |
-| 4 | fast | 2.1 | 3.0 | 2.1 | 2.9 | -1.6% | 0.4% |
-| 4 | slow_high | 2.1 | 2.9 | 2.1 | 2.8 | -0.9% | 0.4% |
-| 4 | fast_low | 2.2 | 3.1 | 2.2 | 3.0 | -1.6% | 0.4% |
-| 5 | tt | 8.2 | 21.9 | 8.2 | 13.9 | -1.2% | 0.9% |
-| 5 | slow | 8.1 | 21.7 | 8.1 | 12.1 | -0.9% | 0.8% |
-| 5 | fast | 8.3 | 22.2 | 8.4 | 15.7 | -1.5% | 0.8% |
-| 5 | slow_high | 8.0 | 21.2 | 8.0 | 11.9 | -0.9% | 0.8% |
-| 5 | fast_low | 8.4 | 22.7 | 8.4 | 16.1 | -1.4% | 0.8% |
+| 2 | slow | 21.8 | 65.5 | 21.9 | 36.9 | -1.2% | 1.0% |
+| 2 | fast | 22.7 | 67.5 | 22.9 | 45.7 | -2.0% | 0.9% |
+| 2 | slow_high | 21.7 | 64.2 | 21.8 | 36.3 | -1.2% | 0.9% |
+| 2 | fast_low | 22.9 | 68.9 | 23.0 | 46.7 | -2.0% | 0.9% |
+| 3 | tt | 6.2 | 14.2 | 7.4 | 13.7 | -1.0% | 0.2% |
+| 3 | slow | 5.9 | 14.0 | 6.7 | 13.5 | -1.3% | 0.2% |
+| 3 | fast | 6.5 | 14.4 | 8.1 | 14.0 | 0.8% | 0.2% |
+| 3 | slow_high | 5.9 | 13.7 | 6.6 | 13.3 | -1.3% | 0.2% |
+| 3 | fast_low | 6.5 | 14.6 | 8.2 | 14.2 | 0.8% | 0.2% |
+| 5 | tt | 7.1 | 18.5 | 7.2 | 11.8 | -1.2% | 0.9% |
+| 5 | slow | 7.0 | 18.3 | 7.0 | 10.4 | -0.9% | 0.8% |
+| 5 | fast | 7.2 | 18.8 | 7.3 | 13.3 | -1.4% | 0.9% |
+| 5 | slow_high | 7.0 | 17.9 | 7.0 | 10.3 | -0.9% | 0.8% |
+| 5 | fast_low | 7.3 | 19.2 | 7.3 | 13.6 | -1.4% | 0.9% |
 
 ## Checks
 
 - Gate mean against the bus over the measurement window: 0.71 mV at worst (limit 5 mV).
-- Flagged: group 5.
+- Flagged: none.
 - Failed runs: none.
-- Wall time 217 s for 30 ngspice runs, 4 at once.
+- Wall time 220 s for 25 ngspice runs, 4 at once.
