@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, and its revision of the varactors once more, by reviewers who had no part in it. When measurements changed the plan again while the core was drawn, the changed plan was reviewed by a reviewer who had no part in the changes. Each finding below is a case that failed on the plan as it then stood, with its fix and the bench or run that covers it in this project. The first two tables give their status as of the schematic first cut, the last two as of the drawn core; every figure named here is in the run record it cites.
+The plan was reviewed twice before design work, and its revision of the varactors once more, by reviewers who had no part in it. When measurements changed the plan again while the core was drawn, the changed plan was reviewed by a reviewer who had no part in the changes. Each finding below is a case that failed on the plan as it then stood, with its fix and the bench or run that covers it in this project. The first two tables give their status as of the schematic first cut, the next two as of the drawn core, and the last two as of the five-corner sign-off; every figure named here is in the run record it cites.
 
 First review
 ------------
@@ -246,3 +246,197 @@ Measurements changed the plan: the band taps moved from fractions of VDD to an I
      - Tails at 1.4 mA (28 fingers).
      - ``startup`` at 1.08 V and both temperatures, every corner and sample
      - met: 8.65 ns at worst (runs/signoff-6185327.md)
+
+Review of the drawn design and the five-corner plan
+---------------------------------------------------
+
+The design signed off at three corners was read again as an analog design review of its netlists, layout script and waveforms, and for the truth of its records and checks. The findings changed the plan: five corners, offsets held still with band taps that follow the lv threshold, a line that can be drawn at the core's pitch with every RF current closed locally, a wire-resistance bench and phase noise over the tuning range. The findings are numbered here as in that review. Those on the line, the redrawn core and the phase noise (18, 19, 23, 27, 29, 31 and part of 32) are the next work and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 18
+     - The core's line nodes are 48 um apart, a 960 um line, while the line model holds 183 pH; no coplanar stripline on this stack has so little, and the drawn macro would oscillate near 15 to 17 GHz.
+     - serious
+     - A line written from a cross-section that can be drawn, and the core redrawn at that line's pitch.
+     - not built
+     - open: the next work; every frequency signed off here still rests on the 183 pH line model
+   * - 19
+     - Each varactor group's P and N channels meet only through the offset rails, so its differential RF current runs 0.9 to 2 mm around; 58 to 90 ohm per half moved the frequency by +182 and +307 MHz and cut the swing to 696 mVpp.
+     - serious
+     - Channels joined across the axis next to the devices, and a bench with the wiring's estimated resistance.
+     - not built
+     - open: the next work, with the redrawn core
+   * - 20
+     - Offsets that follow VDD and band taps made of IREF times rppd fail at ss, 1.32 V, -40 C (linearity 3.31 and 3.35%) and at the passives' crossings (no code reaches the search's threshold at ss with bcs).
+     - serious
+     - Five corners in both configurations; sahwo_ref holds VOB and VOM from a bandgap, and the taps sit on an lv replica (doc/notes/ladder-reference.md).
+     - every row at the five corners; ``make varactor`` (runs/varactor.md); ``make crossings`` (runs/crossings.md)
+     - met except one row: the offsets move at most 6.6 mV over the corners (runs/varactor.md), the searched codes are 6 to 18 with every crossing met (runs/crossings.md), and every row holds at the five corners except the wide linearity at slow_high, 3.51% (runs/signoff-9bafc34.md), on signoff/pending
+   * - 21
+     - The drawn core's 'tool:' row was not a limit of the tool.
+     - serious
+     - signoff/sahwo_core.toml lists sahwo_core alone and its steady deck includes the line, the other blocks and the load.
+     - ``signoff run signoff/sahwo_core.toml``
+     - met: SIGNOFF PASS with no pending row, its layout fault caught (runs/signoff-9bafc34.md)
+   * - 22
+     - The model was compared at its own fit points.
+     - serious
+     - Fit points between the compared ones, with a check that holds them apart (doc/notes/model-fit-between-compared-points.md).
+     - ``model_agreement``; tests/test_model_fit.py
+     - met: 0.162% at worst (fast_low), the fault caught at 5.4 to 6.3% (runs/signoff-9bafc34.md)
+   * - 23
+     - Phase noise read at one tuning point, with the bias resistors' noise split equally and no tail term.
+     - serious
+     - Four points, per-group terms and a tail term.
+     - not built
+     - open: the phase-noise work after the redrawn core; aim_phase_noise_tt stays on the pending list
+   * - 24
+     - The buffer's sinks sat in triode at slow, and the outputs drove the load with no route.
+     - serious
+     - Sinks on their own gate bias with EN on that bias, an estimated route to the mixer and the divider (doc/notes/buffer-sink-saturation.md).
+     - ``buffer_sink_margin``, ``swing_margin`` and ``swing_margin_divider`` at every corner
+     - met: 52.6 mV at rest at slow, -40 C, 536 mVpp at the divider at slow, 85 C (runs/signoff-9bafc34.md)
+   * - 25
+     - A pending row named the project's own targets while the record held figures over the specification's limits, and the docs cited a record without the per-corner figures.
+     - minor
+     - Pending rows give the specification's limit, the worst figure and its corner; doc/signoff_record.py writes every row's figure at each corner and sample.
+     - signoff/pending; runs/signoff-9bafc34.md
+     - met: runs/signoff-9bafc34.md
+   * - 26
+     - Hand-copied constants (the settle wait, the search threshold), a logic bench that accepted CAL_ERROR from legal starts, and a counter that wrapped silently.
+     - minor
+     - One source for the threshold with a test on every copy, the model bench reads SETTLE_CYCLES from the RTL, CAL_DONE required from every legal start, overflow ends in CAL_ERROR (doc/notes/bandcal-counter-overflow.md).
+     - ``logic_bench``, ``bandcal_settle_margin``; tests/test_bandsearch.py
+     - met: 0 failures in 108 checks, settle margin 19.8 us at slow (runs/signoff-9bafc34.md)
+   * - 27
+     - The pairs' dummies are tied to one RF side, the enable coupling is asymmetric, and the tune block's 60 pF MIM plate exceeds the kit's size rule.
+     - minor
+     - Symmetric dummies and MIM arrays within the kit's rules.
+     - not built
+     - open: the redrawn core
+   * - 28
+     - Offsets that tracked the threshold would double the steps' shift.
+     - serious
+     - The offsets hold still; only the taps follow the threshold.
+     - ``make varactor`` (runs/varactor.md): offsets and every step centre at the five corners, with the move relative to the VSS group on the same bus
+     - met: every step centre moves at most 18 mV against the VSS group on its bus (runs/varactor.md)
+   * - 29
+     - A wire bench at tt reads a figure that series resistance barely moves.
+     - serious
+     - The wire bench runs at slow and tt on steady, start-up and the wide curve.
+     - not built
+     - open: the redrawn core
+   * - 30
+     - Four benches need the searched code and benches share no results.
+     - serious
+     - tune_fine and bandcal each run the search; pnoise uses code 16 and the model codes 0, 16 and 31.
+     - ``tune_fine``, ``bandcal``
+     - met (runs/signoff-9bafc34.md)
+   * - 31
+     - The bias resistors' noise budget ran the wrong way: lower loading means more FM noise for a given gain.
+     - serious
+     - Resistors sized from the worst point's gain, 0.5 to 0.8 mS of loading in all, tuning-port bandwidth above 10 MHz.
+     - not built
+     - open: the phase-noise work
+   * - 32
+     - Five corners add about two thirds to the CPU; the buffer's amplitude did not match the open end; stacked cells feed the line through longer wires.
+     - minor
+     - Points cut from 3 to 2 ns (doc/notes/point-window.md), CI time recorded with each run; swing taken at the load through the route; feed inductance with the redrawn core.
+     - CI wall time in the README; ``swing_margin``
+     - part: CI took 68 min and 461 CPU-minutes (runs/signoff-9bafc34.md), over the 60-minute aim on the pending list; the swing at the load is met; the feed inductance is open with the redrawn core
+
+Review of the plan as changed for five corners
+----------------------------------------------
+
+The five corners changed the plan: a bandgap reference (sahwo_ref) holds the offsets and sets the band string on an lv replica, the buffer's EN moved from a series switch to the sinks' gate bias with an estimated route on its outputs, frequency points were cut from 3 to 2 ns, and the model's fit points were moved between the compared ones. Measurements then disagreed with the plan: with the offsets held still, the wide linearity at slow_high and the largest fine gain at fast_low still failed. The changed plan and the specification were given to a reviewer who had no part in the changes, who worked each case by hand or with short scratch runs. Its findings, and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The merged design had not been run: the ladder's figures predated the buffer's route and stub, and the committed model curves predated the ladder (their taps up to 0.18 V from the present ones, 0.7 to 1.7% of model error at four corners). On the merged tree the search at fast_low ended on code 4, and neither open row was on the pending list.
+     - blocks sign-off
+     - The model curves were refitted at the five corners on the final design, the records rerun on it, and the open rows put on the pending list.
+     - ``model_curves_current``; runs/varactor.md, runs/bands.md, runs/crossings.md; runs/signoff-9bafc34.md
+     - met: curves refitted on 9bafc34, model_curves_current 0.162% at worst, the records rerun, and the one open row on the pending list (runs/signoff-9bafc34.md)
+   * - R2
+     - The core amplifier's offset reached VOB about 6 times over: over 30 mismatch samples VOB spread 0.654 to 0.709 V at tt (sigma 13.9 mV), one sample below the 30 mV window, and no offset row ran samples.
+     - blocks sign-off
+     - Emitter ratio 24, a four times wider input pair, four times the area in every device that sets VOB; the offset rows and the tap-step row run six samples at every corner (doc/notes/reference-mismatch-and-start-up.md).
+     - ``ref_offset_*`` and ``ref_band_step`` with samples
+     - met: VOB sigma 4.7 mV at tt over 30 samples (doc/notes/reference-mismatch-and-start-up.md); the offset rows met on six samples at every corner (runs/signoff-9bafc34.md)
+   * - R3
+     - The start-up released while both pnps were off, so about -6 mV of amplifier offset at fast_low (4 sigma) held the bandgap in a low state with VOB at 0.38 V.
+     - risk
+     - The start-up lets go only once Q1 conducts; ref_startup runs copies with +10 and -10 mV at the amplifier input on power-up, brown-out and a 1 ms ramp.
+     - ``ref_offset_start`` at every corner
+     - met: the lowest VOB with the offsets is 0.635 V at slow against 0.6 V (runs/signoff-9bafc34.md)
+   * - R4
+     - The sink-margin row read the running mean, which the followers' rectification lifts by 70 to 130 mV, so sinks in triode at rest passed (-10 mV at slow, -47 mV at slow and 85 C).
+     - risk
+     - The row reads the operating point at -40 and 85 C; sinks at 0.13 um on a replica-follower bias, followers 26 um (doc/notes/buffer-sink-saturation.md).
+     - ``buffer_sink_margin`` at every corner and both temperature ends
+     - met: 52.6 mV at slow, -40 C, the least margin of the five corners (runs/signoff-9bafc34.md)
+   * - R5
+     - The fine range shares VOB with the coarse range, and its largest group steps at the top of the range at fast_low, so resizing trades fast_low's fine gain against slow's span.
+     - risk
+     - The fine groups were resized (VSS coupler 15.4 um, VOB group 10 fingers, VOM group removed) and the range-switch leakage removed (R7); the wide bow at slow_high, which comes from the amplitude rising with VDD, is not fixed.
+     - ``fine_gain_max``, ``fine_linearity``, ``wide_linearity`` at every corner (doc/notes/core-groups-five-corners.md)
+     - part: the fine rows are met (434 MHz/V and 2.69% at worst); the wide linearity at slow_high is not (3.51%, runs/signoff-9bafc34.md); an offset step between VOM and VOB is the next attempt
+   * - R6
+     - The 2 ns point was shown against a 20 ns run only at tt and on an old commit.
+     - minor
+     - ``make settling`` runs the five corners.
+     - runs/settling.md
+     - open: runs/settling.md was not rerun on this design for lack of time; the review's own run at fast_low drifted -2.3 and -4.4 MHz
+   * - R7
+     - With VTUNE above VDD the off pMOS of the wide-range switch leaked up to 139 nA into the selected tap, about 40 MHz/V of the last fine step at fast_low.
+     - minor
+     - The switches' middle node is held on VOM instead of the filter input (doc/notes/range-switch-leakage.md).
+     - ``fine_gain_max`` at fast_low
+     - met: 393 MHz/V at fast_low (runs/signoff-9bafc34.md)
+   * - R8
+     - The band string's replica runs in weak inversion, so T0 falls 25 mV more than the threshold from -40 to 85 C, about two codes.
+     - minor
+     - None in the circuit; the codes keep their window.
+     - ``bandcal_code_low`` and ``bandcal_code_high`` at every corner; runs/crossings.md
+     - accepted: codes 6 to 18 over the five corners and 6 and 16 at the crossings, each with two or more to spare (runs/signoff-9bafc34.md, runs/crossings.md)
+   * - R9
+     - The second supply ramp of ref_startup was a warm start.
+     - minor
+     - It is named a brown-out, and a cold 1 ms ramp was added.
+     - ``ref_startup``
+     - met: three supply cases at every corner (doc/notes/reference-mismatch-and-start-up.md)
+   * - R10
+     - The pnoise bench's ladder term multiplies both offsets' noise by the whole wide gain, a loose bound.
+     - minor
+     - Weight each level by its own groups' gain.
+     - not built
+     - open: the phase-noise work, which gives every term its own group's gain
+   * - R11
+     - A knot clearance of 10 mV leaves the compared 0.6 V point 17 to 33 mV from a fit knot at four corners.
+     - minor
+     - A clearance of a share of the segment.
+     - not built
+     - open: model_agreement still reads points that are not knots; listed here rather than on the pending list, since no limit depends on it
+   * - R12
+     - Figures in the notes and the RTL no longer followed the design (the settle wait's margin, three corners in the README).
+     - minor
+     - Figures brought to the present design, each naming its run.
+     - README, datasheet, rtl/sahwo_bandcal.sv
+     - met with this record

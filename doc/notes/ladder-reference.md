@@ -38,7 +38,7 @@ Each figure comes from `signoff sim signoff/sahwo.toml BENCH --corner C` on the 
 
 VOB stays within +4 and -3 mV of its mean (0.684 V) and VOM within +2 and -1 mV of its own. The pnoise bench gave a ladder term of -97.57 dBc/Hz at tt on the first ladder (commit 5ada5c1). Between neighbouring codes the band bench read at most 31 MHz at codes 0, 1, 30 and 31 at slow, slow_high, fast and fast_low (`signoff sim build/records.toml band --at code=0,1,30,31`, on 65a991a), and the bandcal probes read 26 to 31 MHz around each searched code. At tt the wide curve is unchanged (22.890 to 25.223 GHz, 1.87%), and the steady point reads 24.108 GHz and 12.29 mW for the whole macro.
 
-The model bench at slow still agrees (0.20%), but its bus settling is now 437.5 us against 428.1 us in model/curves/slow.json, and the likely cause is that the taps at slow now sit 0.13 V higher, where the band tree's transmission gates are weakest. The band-calibration logic waits 450 us, so the margin has shrunk from 5% to 3%.
+The model bench at slow still agrees (0.20%), but its bus settling is now 437.5 us against 428.1 us in the model bench of ba723ac (the curves committed at the time held 421.1 us), and the likely cause is that the taps at slow now sit 0.13 V higher, where the band tree's transmission gates are weakest. The band-calibration logic waits 450 us, so the margin has shrunk from 5% to 3%. The curves refitted on the merged design (`make model-curves` on commit 9bafc34) give 430 us at slow.
 
 ## Still open: wide linearity at slow_high
 Holding VOB still does not straighten the wide curve at slow_high. The curve bows (least-squares residuals of -78 MHz at 0.2 V and +51 MHz at 0.6 V), and raising VOB there is what straightens it. Runs of tune_wide at slow_high with `--samples 0`:
