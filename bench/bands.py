@@ -10,7 +10,7 @@ from sahwo import WaveformError, read_figures
 from sahwo.bandsearch import THRESHOLD_HZ
 
 CONFIG = "build/records.toml"       # signoff/sahwo.toml with bench/records.toml (make build/records.toml)
-CORNERS = ["tt", "slow", "fast", "slow_high", "fast_low"]
+from sahwo import CORNERS
 CODES = range(32)
 FINE_CODES = [0, 16, 31]
 THRESHOLD_GHZ = THRESHOLD_HZ / 1e9

@@ -13,7 +13,7 @@ from chirp import chirp_curve
 from sahwo import WaveformError, crossings, load, tuning_figures
 from sahwo.tuning import GRID
 
-CORNERS = ("tt", "slow", "fast", "slow_high", "fast_low")
+from sahwo import CORNERS
 HOLD = 2e-9            # at each end of the ramp
 RAMP = 200e-9          # 0.1 to 1.1 V
 STEP = "0.1p"

@@ -7,7 +7,7 @@ import sys
 
 from sahwo.bandsearch import CLK_REF_HZ, COUNT_BITS, COUNT_HZ, THRESHOLD_COUNT, THRESHOLD_HZ
 
-CORNERS = ("tt", "slow", "fast", "slow_high", "fast_low")
+from sahwo import CORNERS
 KEYS = ("corner", "inductance_h", "c0_f", "fine", "coarse", "band_taps_v", "bus_tau_s", "bus_settle_s")
 
 

@@ -10,7 +10,7 @@ from sahwo import WaveformError, differential, load, read_figures
 
 # Curves of the datasheet from one sign-off run's folder (build/signoff/sahwo/spec of `signoff run`):
 #   python3 doc/datasheet_plots.py build/signoff/sahwo/spec doc --run runs/signoff-COMMIT.md
-CORNERS = ("tt", "slow", "fast", "slow_high", "fast_low")
+from sahwo import CORNERS
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red", "slow_high": "tab:purple", "fast_low": "tab:orange"}
 VTUNE = np.round(np.arange(1, 12) * 0.1, 3)
 STARTUP_CASE = "tt_temp_-40_vdd_1.08"

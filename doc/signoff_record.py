@@ -9,7 +9,7 @@ from pathlib import Path
 # leave in the clone:
 #   python3 doc/signoff_record.py CLONE --commit COMMIT --date DATE --out runs/signoff-COMMIT.md
 CONFIGS = ("sahwo", "sahwo_core")
-CORNERS = ("tt", "slow", "fast", "slow_high", "fast_low")
+from sahwo import CORNERS
 
 
 class RecordError(ValueError):
