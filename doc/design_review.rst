@@ -145,7 +145,7 @@ Review of the revised varactor plan
      - serious
      - The search waits until the bus has settled after every BAND or RNG change, and the model carries the bus RC so that the logic bench catches an early count.
      - logic bench around the model; ``bandcal`` rows
-     - met: the logic waits 450 us, which covers the 428 us settling within 1 MHz at slow from the model's fit (bus time constant 35.9 us at tt and 57.4 us at slow, doc/model.md), and the logic bench checks every gate opening against the model's bus; the planted fault that drops the wait is caught (runs/signoff-336835d.md)
+     - part: the 450 us wait covers the model's settling at every corner, but at slow the macro's bus, which also carries the core's coarse groups, settles within 1 MHz only after it for steps to tap 0 or 31 (doc/notes/bandcal-settle-macro-bus.md)
    * - 13
      - The varactor gate carried 1.24 times the per-side amplitude at fast, which no coupler divider passes, so a budget from the coupler ratio gives 1.84 V.
      - serious

@@ -1,7 +1,7 @@
 // Band calibration of the Sahwo VCO by counting LO_DIV against CLK_REF.
 
 module sahwo_bandcal #(
-  parameter int SETTLE_CYCLES   = 18000,  // 450 us: coarse bus at slow, 1.1 V to tap 0, settles in 430 us in model/curves
+  parameter int SETTLE_CYCLES   = 18000,  // 450 us
   parameter int GATE_CYCLES     = 544,    // 13.6 us at 40 MHz
   parameter int COUNT_THRESHOLD = 5098,   // f_threshold over the gate, from sahwo/bandsearch.py
   parameter int COUNT_LOW       = 2550,   // half the expected count

@@ -29,9 +29,9 @@ The macro has two tuning ranges. In the wide range every group follows VTUNE. In
 
 ## Operation
 
-In normal operation the chirp is swept by VTUNE in the fine range, at the band code that the calibration found. The wide range serves bring-up and wide chirps.
+In normal operation the chirp is swept by VTUNE in the fine range, at the band code that the calibration found. A found code keeps the fine range over 24.00 to 24.25 GHz only near the temperature and supply of its search, so the search is run again after either changes. The wide range serves bring-up and wide chirps.
 
-A search holds VTUNE at 1.1 V (the fine range's lowest frequency), forces the fine range and EN, and finds one bit at a time the smallest code whose frequency is at or below 23.994 GHz, which is 24.00 GHz less the count's worst error (one count of 4.706 MHz over the 13.6 us gate plus 50 ppm of the reference). After every BAND or RNG change it waits 450 us, which covers the 430 us the filtered coarse bus needs at the slow corner to settle within 1 MHz (model/curves/slow.json, fitted by `make model-curves` on commit 9bafc34), before it opens the gate. It counts again at the final code before it reports done, and it reports CAL_ERROR when a count is below half the expected one, when no code above the threshold was seen, or when code 31 is still above it. A whole search takes about 2.8 ms. doc/sahwo_bandcal.md describes the logic.
+A search holds VTUNE at 1.1 V (the fine range's lowest frequency), forces the fine range and EN, and finds one bit at a time the smallest code whose frequency is at or below 23.994 GHz, which is 24.00 GHz less the count's worst error (one count of 4.706 MHz over the 13.6 us gate plus 50 ppm of the reference). After every BAND or RNG change it waits 450 us before it opens the gate. At the slow corner that is too short for the coarse bus, which carries the core's coarse groups as well as its 60 pF filter, to settle within 1 MHz after a step from 1.1 V to tap 0 or from 0.1 V to tap 31. It counts again at the final code before it reports done, and it reports CAL_ERROR when a count is below half the expected one, when no code above the threshold was seen, or when code 31 is still above it. A whole search takes about 2.8 ms. doc/sahwo_bandcal.md describes the logic.
 
 ## Results
 

@@ -25,13 +25,13 @@
 | GATE_CYCLES | 544 | gate of 13.6 us, 4.706 MHz of LO a count |
 | COUNT_THRESHOLD | 5098 | count of f_threshold 23.994 GHz over the gate |
 | COUNT_LOW | 2550 | half the expected count |
-| SETTLE_CYCLES | 18000 | coarse-bus settling after a BAND or RNG change (450 us) |
+| SETTLE_CYCLES | 18000 | wait after a BAND or RNG change (450 us) |
 | DRAIN_CYCLES | 16 | longest wait for the count to come back after the gate |
 | BAND_RESET | 16 | BAND after reset |
 
 f_threshold is 24.00 GHz less one count and 50 ppm of 24 GHz, rounded down to 23.994 GHz. It is set once, as THRESHOLD_HZ in sahwo/bandsearch.py, which derives the count from it. The RTL parameter, the logic testbench's constants and the threshold quoted in the documents are copies, and tests/test_bandsearch.py fails when any of them disagrees or when a bench or the RTL types the value anywhere else.
 
-SETTLE_CYCLES must cover the model's bus_settle_s at every corner, which is the time for the frequency to settle within 1 MHz after a step of the coarse bus from 1.1 V to the farthest tap. The slowest corner is slow, with 421.1 us in model/curves/slow.json. The model bench reads SETTLE_CYCLES from this file and prints its margin over its own fit at its corner (row bandcal_settle_margin), with CLK_REF 50 ppm fast. The logic testbench also fails if the committed curves of any corner ask for more.
+SETTLE_CYCLES must cover the model's bus_settle_s at every corner, which is the time for the frequency to settle within 1 MHz after a step of the coarse bus from 1.1 V to the farthest tap. The slowest corner is slow. The model bench fits bus_settle_s on the ladder and tune blocks without the core, so it is shorter than the macro's, whose coarse bus also carries the core's coarse varactor groups and their couplers. At the slow corner SETTLE_CYCLES does not cover the macro's bus after a step from 1.1 V to tap 0 or from 0.1 V to tap 31 (doc/notes/bandcal-settle-macro-bus.md). The model bench reads SETTLE_CYCLES from this file and prints its margin over its own fit at its corner (row bandcal_settle_margin), with CLK_REF 50 ppm fast. The logic testbench also fails if the committed curves of any corner ask for more.
 
 ## Search
 
