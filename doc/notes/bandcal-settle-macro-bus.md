@@ -3,7 +3,7 @@
 ## What happened
 The band search waits 18000 CLK_REF cycles after every BAND or RNG change, 449.98 us with CLK_REF 50 ppm fast. The model's bus_settle_s at slow is 430 us (model/curves/slow.json, fitted by `make model-curves` on commit 8052741), so the bandcal_settle_margin row and the logic testbench's settle check pass.
 
-Whole-macro transients at slow (ss, 1.08 V, -40 C, worst-case passives) on the extracted core then followed VC for 2 ms with EN low, VTUNE held through its 2 kohm source, BAND held and RNG falling from the wide to the fine range. The VC error was turned into frequency with the coarse gain at that end of the codes, about 2.3 GHz/V, so 1 MHz is about 0.44 mV. After a step from VTUNE 1.1 V to code 0, the frequency stayed within 1 MHz of its settled value only from 486 us on, and after a step from 0.1 V to code 31 only from 493 us on. At tt and fast_low the same steps took 293 to 363 us. These were scratch runs on the present design. Their decks and output are not kept in runs/, and they were not repeated for this note.
+Whole-macro transients at slow (ss, 1.08 V, -40 C, worst-case passives) on the extracted core then followed VC for 2 ms with EN low, VTUNE held through its 2 kohm source, BAND held and RNG falling from the wide to the fine range. The VC error was turned into frequency with the coarse gain at that end of the codes, about 2.3 GHz/V, so 1 MHz is about 0.44 mV. After a step from VTUNE 1.1 V to code 0, the frequency stayed within 1 MHz of its settled value only from 486 us on, and after a step from 0.1 V to code 31 only from 493 us on. At tt and fast_low the same steps took 293 to 363 us. These were scratch runs on the design of commit 9bafc34. Their decks and output are not kept in runs/, and they were not repeated for this note.
 
 ## Cause
 The model bench fits the bus time constant on the ladder and tune blocks alone, where VC carries only the 60 pF filter. In the macro VC also feeds the core's two coarse varactor groups. On each side that is a MIM coupler (CA1, 37 um square, and CA2, 30.1 um square, in xschem/sahwo_core.sch) and its varactor gate behind 41 kohm, about 8 pF in all. At slow this lengthens the time constant from about 60 us to about 67 us. With the core's VC pin held on tap 0, so that VC carries only the tune block, the same whole-macro run settled within 1 MHz in 432 us, close to the model's 430 us.
